@@ -1,0 +1,207 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst   findings against the rosum plan
+.. ----------------------------------------------------------------------------
+
+===================
+rosum design review
+===================
+
+1. Basis
+========
+
+The plan "rosum architecture" was examined before any design work, with only
+the specification and the plan at hand. Concrete cases were worked through it
+and its budgets were recomputed, and a finding was kept only where a failing
+case could be shown. Each finding names the test or run that must cover it.
+
+The library so far contains the rule table, the layout generator and
+rosum_xor2tg_1. None of the covering tests exists yet, so every finding below
+stays on the pending list until its test runs and passes.
+
+2. Findings on the plan
+=======================
+
+The findings of the first review are listed below. The plan was changed as the
+fix column says, and each fix names the section of "rosum architecture" that
+now carries it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 7 27 16 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Test exists
+   * - DR-1
+     - When the carry ripples through lpaa16, cin passes 16 inverters (the !C
+       and COUT stages of 8 cells) before it reaches bit 8. Timing at typ
+       before layout came to 1.27 to 1.46 times the baseline against a target
+       of 1.1, because one inv_1 stage takes at least 20.6 ps and the budget
+       left about 14 to 16 ps a stage.
+     - high
+     - Every low bit takes its C from cin, and COUT of bit 7 carries into the
+       high part. The ripple variant is timed after synthesis and reported
+       beside (Section 6.2).
+     - lpaa16 STA run, printing the worst delay ratio against 1.1 and the
+       ripple variant's ratio
+     - Not yet (the lpaa16 study)
+   * - DR-2
+     - An lpaa16 area of 0.9 times the baseline would need rosum_lcafa2_1 in
+       8 sites. The kit packs 1.25 to 1.37 transistors a site, so the 18 to 22
+       transistors that the circuit rules need take 14 to 17 sites, which
+       gives 1.05 to 1.12 times.
+     - high
+     - The area target is 1.05 times the baseline, with rosum_lcafa2_1 in 14
+       sites or fewer. The cost against the 9 transistors of LCAFA2 in "Design
+       of Low-Cost Approximate CMOS Full Adders", Section III.A, is stated
+       (Section 6.2).
+     - lpaa16 area ratio printed against 1.05, and the width of rosum_lcafa2_1
+       in the datasheet
+     - Not yet (the lpaa16 study and rosum_lcafa2_1)
+   * - DR-3
+     - A timing group for every side-input state gives 98 groups a corner at
+       release 2 and about 21,600 transients over two corners. At 0.09 to
+       0.4 s each that is 36 to 55 minutes on 2 cores, and CI would take 64 to
+       83 minutes against its limit of 60, before release 3 is counted.
+     - high
+     - One timing group for each input, output and sense, tabled at its
+       slowest state and split only where the slowest state changes with the
+       load. The time step follows the ramp only while it ramps, and each run
+       stops once the output has settled. The budget gains the release 3 rows,
+       with blocks placed but not routed (Sections 4.2 and 8).
+     - Transient count and CPU seconds printed by the characteriser, and the
+       CI time recorded for each release
+     - Not yet (the characteriser)
+   * - DR-4
+     - The ihp-sg13g2 platform of the OpenROAD flow scripts never adds
+       ADDITIONAL_LIBS to its libraries, so no stage reads the rosum Liberty
+       and Yosys stops at the undefined rosum modules. With the Liberty given
+       as ADDITIONAL_TYP_LIBS, ABC mapped a stand-in rosum_maj3_1 five to eight
+       times into the high part of lpaa16, so LCAFA2 would be credited with the
+       area of maj3.
+     - medium
+     - The Liberty is given as ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS,
+       and every rosum cell is in DONT_USE_CELLS in both flows (Sections 6.1
+       and 6.2).
+     - The routed check of sign-off on allcells, which needs every rosum cell
+       in the final netlist, and a test that finds no rosum cell in the placed
+       lpaa16_ref or in the high part of lpaa16
+     - Not yet (the allcells block and the lpaa16 study)
+   * - DR-5
+     - Sign-off holds a specify delay only inside its Liberty table's range. A
+       copy of a kit cell with every rise and fall swapped in its specify block
+       passed the liberty and logic checks.
+     - medium
+     - A project test holds every conditional path's (rise, fall) pair equal
+       to the Liberty entries at the datasheet point (Section 4.3).
+     - That test, with failing cases for a swapped pair, a wrong state, a
+       missing path and a garbled Liberty
+     - Not yet (the Verilog views with specify blocks)
+   * - DR-6
+     - Sign-off does not re-simulate the OpenSTA delay and power of lpaa16. A
+       load of 23.4 read as picofarads, or activity read at the wrong scope,
+       changes them many times over and nothing fails.
+     - medium
+     - The cin to cout delay must lie within 10 % of the sum of its Liberty
+       delays, and one instance's power within 25 % of its toggles times its
+       Liberty energy plus half its load's CV2. A power run with fewer than
+       95 % of pins annotated fails (Section 6.2).
+     - Those three tests in the lpaa16 study
+     - Not yet (the lpaa16 study)
+   * - DR-7
+     - A layout fault built through make stops at signoff extract, which exits
+       with an error on an LVS mismatch and writes no netlist, and a crash is
+       no catch. Without a build the copy keeps the clean GDS, so lvs passes.
+       The logic check does run on a faulted layout through the pex of
+       sign-off, so the fallback in the plan was wrong, and the C swap listed
+       lvs alone although it must also fail the function check.
+     - medium
+     - Each layout patch has one entry for lvs and one for logic, and its
+       build regenerates the GDS of the patched cell alone. The fallback was
+       removed (Section 5.4).
+     - The faults check of sign-off, with the four layout entries and the
+       enumerator entry each caught
+     - Not yet (rosum_lcafa2_1 with its two faults, and the enumerator)
+
+3. Cases from a second reading
+==============================
+
+A second review read the plan and the specification again and raised three
+cases. Nothing was simulated for them. All three hold for the plan as written,
+in circuit rule 2 of Section 2.2 and in the method of Section 4.2 of "rosum
+architecture". They concern rosum_fa_1, rosum_ha_1 and the characteriser, none
+of which is built yet, so each case is recorded as a rule or method for that
+part and listed as pending. rosum_xor2tg_1 has a single output, so the first
+case cannot arise in it.
+
+All three are rated high, because each leaves a delivered Liberty view wrong
+in a way that the arcs re-simulation of sign-off cannot see. The cases are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 7 27 16 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Rule or fix recorded
+     - Covering test or run
+     - Test exists
+   * - DR-8
+     - In rosum_fa_1 with SUM = H ? !C : C' and COUT = H ? C' : A' (H = A^B,
+       C' the inverse of !C), set A = 1 and B = 0 and let C rise. The !C
+       inverter discharges the load of SUM through a transmission gate while it
+       also drives C', and so COUT. At about 0.4 mA the row load of 23.4 fF on
+       SUM adds about 35 ps to C to COUT, and 300 fF adds several hundred.
+       The C to COUT table is indexed by the load of COUT alone, so OpenSTA
+       reports a routed carry path as faster than it is, and a re-simulation
+       at the same SUM load still passes. rosum_ha_1 has the same path
+       through !B.
+     - high
+     - For rosum_fa_1 and rosum_ha_1, circuit rule 2 gains this rule. A stage
+       that drives an output through a transmission gate must not feed logic
+       of another output, otherwise a restoring inverter is put between that
+       gate and the output pin.
+     - An ngspice run at typ of C to COUT of rosum_fa_1, and of B to COUT of
+       rosum_ha_1, with SUM unloaded and then at 300 fF. The delay
+       must move by no more than the arcs tolerance of 5 % or 2 ps.
+     - Not yet (rosum_fa_1 and rosum_ha_1)
+   * - DR-9
+     - Energy is measured only in arc runs, where an output switches. In
+       rosum_lcafa2_1 with C = 1 and B = 0, a toggle of A leaves SUM at !B and
+       COUT at 1, yet the inverter of A and the A^B stage switch and draw
+       supply charge. C = 0 with A and B toggling together does the same.
+       Liberty has no energy for these events, so OpenSTA leaves them out. In
+       lpaa16 they occur in about one random vector in eight for each low
+       bit, and on every toggle of A while cin stays at 1, so the power
+       target of 0.9 can be met on energy that was never counted. The
+       instance check of DR-6 uses the same Liberty energy and agrees.
+     - high
+     - The characteriser must give input-pin internal_power for the states in
+       which no output switches. One instance's total power is compared with
+       the ngspice supply energy over a short vector sequence, not with its
+       own Liberty energy.
+     - That comparison on rosum_lcafa2_1 at typ, over a sequence that
+       contains such toggles
+     - Not yet (the characteriser and the lpaa16 study)
+   * - DR-10
+     - Internal energy is the supply charge less leakage and the load's CV2.
+       In rosum_lcafa2_1 with A = B = 0 and C rising, SUM and COUT both rise
+       on one packet of charge. The C to SUM run books all of it on SUM and
+       the C to COUT run books it again on COUT, each keeping the load energy
+       of the other output too. OpenSTA adds both, so the event counts about
+       twice, while each arc still re-simulates correctly alone. In lpaa16
+       cin toggles in half the random vectors and the baseline's low bits use
+       single-output cells, so the power ratio is wrong, and the 25 % check
+       of DR-6 uses the same energies and cannot see the factor of 2.
+     - high
+     - The CV2 of every switching load is subtracted, and each event's
+       internal energy is split among the outputs that switch, so that their
+       sum equals the measured energy.
+     - The split energies of C rising in rosum_lcafa2_1, summed and compared
+       with one ngspice run of that event
+     - Not yet (the characteriser)

@@ -1,0 +1,59 @@
+# rosum
+
+## 1. Library
+
+rosum is a library of standard cells for IHP SG13G2 that abut and route with sg13g2_stdcell. It uses the same 3.78 um template and 0.48 um site, with rails and pins on Metal1. The central cells are the low-cost approximate full adders LCAFA1 to LCAFA4 of "Design of Low-Cost Approximate CMOS Full Adders" (Yan et al., ISCAS 2023), in which transmission gates are steered by the carry input and its complement. Exact full adders, an XOR, a half adder and a majority cell are placed beside them, so that an exact bit can be replaced by an approximate one cell for cell.
+
+Every cell is generated in Python with klayout.db from one rule table (tech/sg13g2_rules.toml). No PCell and no kit cell is used.
+
+## 2. Set-up
+
+The whole set-up is two commands, run from the repository's root with PDK_ROOT pointing at the folder that holds ihp-sg13g2:
+
+    make
+    make test
+
+`make` generates the GDS and LEF of every cell in build/ and writes the extracted netlists. `make test` rebuilds these, runs the pytest tests and the whole sign-off, and prints signoff/pending. `make clean` removes build/.
+
+## 3. Sign-off
+
+The project needs the `signoff` command installed on the machine. `make test` runs `signoff run signoff/rosum.toml`, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending, which is the one list of what is not met. `make test` passes on OPEN, but a release is cut only with SIGNOFF PASS and an empty list. SIGNOFF FAIL makes `make test` fail, as a failing pytest test does.
+
+CI runs `bash .ci/run` in a fresh clone. The script installs pytest (and make or patch where they are missing), stops with a message that names any missing tool or kit, and then runs `make test`.
+
+## 4. Tools
+
+The tools that the project needs are listed below.
+
+| Tool | Use |
+|---|---|
+| Python 3 with klayout.db | cell generation and tests |
+| pytest (PyPI) | tests |
+| KLayout | the kit's DRC deck |
+| Magic | extraction |
+| Netgen | LVS |
+| ngspice | characterisation, benches and the logic check |
+| IHP SG13G2 kit under PDK_ROOT | rules, device models and sg13g2_stdcell |
+| signoff | extraction and sign-off |
+
+## 5. Cells
+
+The cell table is given below.
+
+| Cell | Function | Width (um) | Transistors | Delay (ps) | Switching energy (fJ) |
+|---|---|---|---|---|---|
+
+## 6. Repository
+
+The folders of the repository are listed below.
+
+| Folder | Contents |
+|---|---|
+| tech/ | the rule table |
+| cells/ | library.toml, the layout description and the schematic of each cell |
+| rosum/ | the Python package (generator, LEF writer, characteriser, views, metrics) |
+| lef/ | committed LEF views, copies of the built ones |
+| signoff/ | sign-off configuration, the locked limits and pending |
+| tests/ | pytest tests, cases/ (inputs written here), fixtures/ (files from elsewhere), faults/ |
+| doc/ | design review, datasheet and paper comparison |
+| .ci/ | the CI script |
