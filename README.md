@@ -38,10 +38,13 @@ The tools that the project needs are listed below.
 
 ## 5. Cells
 
-The cell table is given below.
+The cells built so far are listed below. Width and transistor count are printed by `python3 -m rosum.layout`, and the area is the figure rosum_xor2tg_1.area_um2 of `signoff run signoff/rosum.toml`, both from the run of 2026-12-19 that produced the committed LEF. Delay and switching energy follow with the characteriser.
 
-| Cell | Function | Width (um) | Transistors | Delay (ps) | Switching energy (fJ) |
+| Cell | Function | Width (sites) | Width (um) | Area (um2) | Transistors |
 |---|---|---|---|---|---|
+| rosum_xor2tg_1 | X = A ^ B | 11 | 5.28 | 19.96 | 10 |
+
+rosum_xor2tg_1 passes A through two inverters (An, Ab) and B through one (Bn). One transmission gate passes An while B is high and the other passes Ab while B is low, so every input pin reaches gates only and X is driven through one transmission gate from a static inverter. The architecture estimated 10 to 12 transistors. The cell is 3 sites wider than sg13g2_xor2_1 (8 sites, 10 transistors) because the B inverter sits between the two transmission gates, so that B and Bn reach both gates without crossing, and because the two halves of X join over the NMOS row.
 
 ## 6. Repository
 
