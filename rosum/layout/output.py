@@ -7,8 +7,6 @@ import klayout.db as db
 from .draw import DBU, _dbu
 from .stick import SUPPLIES
 
-LANDING = (0.21, 0.29)       # Via1 with its Metal1 enclosure, either way round
-
 
 def _rectangles(region):
     boxes = []
@@ -72,13 +70,15 @@ def landings(geometry, net):
     rules = geometry.rules
     pitch_x, pitch_y = rules.tpl("track_x"), rules.tpl("track_y")
     region = geometry.region("Metal1", net)
+    landing = (rules["V1.a"] + 2 * rules["V1.c"], rules["V1.a"] + 2 * rules["V1.c1"])
     found = []
     columns = int(round(geometry.width / pitch_x))
     rows = int(round(rules.tpl("height") / pitch_y))
     for i in range(1, columns):
         for j in range(1, rows):
             x, y = i * pitch_x, j * pitch_y
-            for wide, tall in (LANDING, LANDING[::-1]):
+            # Via1 with its Metal1 enclosure, either way round
+            for wide, tall in (landing, landing[::-1]):
                 box = db.Region(db.Box(_dbu(x - wide / 2), _dbu(y - tall / 2),
                                        _dbu(x + wide / 2), _dbu(y + tall / 2)))
                 if (box - region).is_empty():
