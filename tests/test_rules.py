@@ -73,6 +73,13 @@ def test_rule_not_a_number(tmp_path):
         rules.load(path)
 
 
+def test_table_not_utf8(tmp_path):
+    path = tmp_path / "binary.toml"
+    path.write_bytes(b"\xff\xfe[rules]\n")
+    with pytest.raises(RuleError, match="binary.toml"):
+        rules.load(path)
+
+
 # ---- broken deck ------------------------------------------------------------
 
 def test_missing_deck(tmp_path):
@@ -85,6 +92,13 @@ def test_garbled_deck(tmp_path, text):
     path = tmp_path / "deck.json"
     path.write_text(text)
     with pytest.raises(RuleError, match="deck.json"):
+        rules.load_deck(path)
+
+
+def test_deck_rules_not_a_table(tmp_path):
+    path = tmp_path / "deck.json"
+    path.write_text('{"drc_rules": [1]}')
+    with pytest.raises(RuleError, match="drc_rules is not a table"):
         rules.load_deck(path)
 
 

@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parents[2]
 def library_cells(path):
     try:
         data = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
         raise DescriptionError(f"{path}: cannot be read: {error}") from None
     cells = data.get("cell")
     if not isinstance(cells, dict) or not cells:
