@@ -7,7 +7,7 @@ import math
 import klayout.db as db
 
 from ..rules import RuleError
-from .stick import ROWS, ROW_SUPPLY, SUPPLIES, uses
+from .stick import ROWS, ROW_SUPPLY, uses
 
 DBU = 0.001
 
@@ -166,7 +166,7 @@ def _build(cell, rules):
     # device widths against the template
     limits = {"n": edges["n"] - (rules.tpl("tie_psd_half") + rules["pSD.j"]),
               "p": (rules.tpl("psd_top") - rules["pSD.i"]) - edges["p"]}
-    for (row, index), value in geometry_widths(cell):
+    for (row, index), value in sorted(cell.widths.items()):
         if value > limits[row] + 1e-9:
             cell.fail(f"{row}mos width of column {index}",
                       f"{value} um exceeds the {limits[row]:.3f} um that the template holds")
@@ -178,10 +178,6 @@ def _build(cell, rules):
     _routes(geometry, rules)
     _check_shorts(geometry)
     return geometry
-
-
-def geometry_widths(cell):
-    return sorted(cell.widths.items())
 
 
 def _channel(edges, row, width):

@@ -4,7 +4,7 @@
 
 import klayout.db as db
 
-from .draw import DBU, _dbu
+from .draw import DBU, _dbu, x_of, y_of
 from .stick import SUPPLIES
 
 
@@ -40,7 +40,6 @@ def write_gds(geometry, path):
 
 def label_points(geometry):
     """One label point on each pin and supply, inside its Metal1."""
-    from .draw import x_of, y_of
     cell = geometry.cell
     points = {}
     for net in list(cell.pins) + sorted(SUPPLIES):

@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 
 import importlib.util
-import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -236,7 +235,3 @@ def uses(cell, net):
     count += sum(1 for route in cell.metal1 + cell.poly if route[0] == net)
     count += sum(1 for n, _ in cell.contacts if n == net)
     return count + (net in cell.pins) + (net in SUPPLIES)
-
-
-def is_close(a, b):
-    return math.isclose(a, b, abs_tol=1e-9)
