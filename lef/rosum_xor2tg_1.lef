@@ -8,48 +8,39 @@ MACRO rosum_xor2tg_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN rosum_xor2tg_1 0 0 ;
-  SIZE 5.280 BY 3.780 ;
+  SIZE 4.800 BY 3.780 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.2210 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.350 1.550 0.610 1.810 ;
-        RECT 0.365 1.370 0.595 1.550 ;
-        RECT 0.365 1.810 0.595 2.410 ;
+        RECT 3.710 0.400 3.970 0.560 ;
+        RECT 3.735 0.560 3.945 1.405 ;
     END
   END A
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.3588 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.4225 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.790 1.550 2.050 1.810 ;
-        RECT 1.805 1.370 2.035 1.550 ;
-        RECT 1.805 1.810 2.035 2.410 ;
+        RECT 0.375 1.115 0.585 1.825 ;
     END
   END B
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 1.1560 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.9114 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.310 1.160 1.570 1.420 ;
-        RECT 1.310 2.360 1.570 2.620 ;
-        RECT 1.325 1.420 1.555 2.360 ;
-        RECT 1.360 0.820 3.800 0.980 ;
-        RECT 1.360 0.980 1.520 1.160 ;
-        RECT 3.590 1.160 3.850 1.420 ;
-        RECT 3.590 2.360 3.850 2.620 ;
-        RECT 3.640 0.980 3.800 1.160 ;
-        RECT 3.640 1.420 3.800 2.360 ;
+        RECT 1.795 2.130 2.055 2.970 ;
+        RECT 1.805 0.785 2.035 2.130 ;
+        RECT 1.805 2.970 2.035 2.995 ;
     END
   END X
   PIN VDD
@@ -58,10 +49,9 @@ MACRO rosum_xor2tg_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 3.560 5.280 4.000 ;
-        RECT 0.260 3.140 0.520 3.560 ;
-        RECT 2.420 3.140 2.680 3.560 ;
-        RECT 4.640 3.140 4.900 3.560 ;
+        RECT 0.000 3.560 4.800 4.000 ;
+        RECT 0.180 2.580 0.340 3.560 ;
+        RECT 3.140 2.150 3.300 3.560 ;
     END
   END VDD
   PIN VSS
@@ -70,32 +60,29 @@ MACRO rosum_xor2tg_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 5.280 0.220 ;
-        RECT 0.260 0.220 0.520 0.640 ;
-        RECT 2.420 0.220 2.680 0.640 ;
-        RECT 4.640 0.220 4.900 0.640 ;
+        RECT 0.000 -0.220 4.800 0.220 ;
+        RECT 0.180 0.220 0.340 0.885 ;
+        RECT 3.140 0.220 3.300 1.370 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.800 1.160 1.060 1.420 ;
-      RECT 0.800 2.360 1.060 2.620 ;
-      RECT 0.850 1.420 1.010 2.360 ;
-      RECT 0.850 2.620 1.010 2.800 ;
-      RECT 0.850 2.800 4.705 2.960 ;
-      RECT 2.310 1.970 2.570 2.020 ;
-      RECT 2.310 2.020 3.170 2.180 ;
-      RECT 2.310 2.180 2.570 2.230 ;
-      RECT 2.960 1.160 3.410 1.420 ;
-      RECT 2.960 2.360 3.220 2.620 ;
-      RECT 3.010 1.420 3.410 1.810 ;
-      RECT 3.010 1.810 3.170 2.020 ;
-      RECT 3.010 2.180 3.170 2.360 ;
-      RECT 4.100 1.160 4.360 1.420 ;
-      RECT 4.100 2.360 4.360 2.620 ;
-      RECT 4.150 1.420 4.310 2.360 ;
-      RECT 4.495 1.550 4.755 1.810 ;
-      RECT 4.545 1.810 4.705 2.800 ;
+      RECT 0.770 0.440 2.365 0.560 ;
+      RECT 0.770 0.560 2.315 0.600 ;
+      RECT 0.770 0.600 0.930 2.020 ;
+      RECT 0.770 2.020 1.040 2.180 ;
+      RECT 0.770 2.180 0.930 3.180 ;
+      RECT 1.230 2.130 1.490 2.970 ;
+      RECT 1.280 0.820 1.440 2.130 ;
+      RECT 1.280 2.970 1.440 3.180 ;
+      RECT 1.280 3.180 2.960 3.340 ;
+      RECT 2.105 0.400 2.365 0.440 ;
+      RECT 2.360 2.130 2.620 2.970 ;
+      RECT 2.410 0.820 2.570 2.130 ;
+      RECT 2.750 1.600 4.285 1.760 ;
+      RECT 2.800 1.760 2.960 3.180 ;
+      RECT 4.125 0.770 4.285 1.600 ;
+      RECT 4.125 1.760 4.285 3.090 ;
   END
 END rosum_xor2tg_1
 

@@ -15,7 +15,7 @@ import pytest
 
 from rosum import rules as rule_table
 from rosum.layout import output, stick
-from rosum.layout.draw import DBU, build_cell, levels
+from rosum.layout.draw import DBU, _dbu, build_cell, device_limits, levels
 from rosum.rules import RuleError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -53,18 +53,26 @@ def add_pin(data):
 
 
 def short_pmos(data):
-    data["pmos"] = data["pmos"].replace("X B  Ab An VDD", "X An VDD")
+    data["pmos"] = data["pmos"].replace(" A An", "")
+
+
+def set_entry(key, name, value):
+    return lambda data: data[key].__setitem__(name, value)
 
 
 MALFORMED = {
-    "unknown net":     (route("Q", [(10, 3), (10, 6)]), "metal1 route Q", "unknown net"),
+    "unknown net":     (route("Q", [(7, 1.2), (7, 2.5)]), "metal1 route Q", "unknown net"),
     "strip lengths":   (short_pmos, "strips", "differ in length"),
-    "column off grid": (route("Ab", [(2.33, 3), (2.33, 6)]), "metal1 route Ab", "off the grid"),
-    "track off grid":  (route("Ab", [(10, 3.1), (10, 6)]), "metal1 route Ab", "off the grid"),
-    "diagonal":        (route("Ab", [(10, 3), (11, 6)]), "metal1 route Ab", "not horizontal"),
-    "outside":         (route("Ab", [(10, 3), (13, 3)]), "metal1 route Ab", "outside the cell"),
+    "column off grid": (route("Ab", [(7.33, 1.2), (7.33, 2.5)]), "metal1 route Ab", "off the grid"),
+    "height off grid": (route("Ab", [(7, 1.203), (7, 2.5)]), "metal1 route Ab", "off the grid"),
+    "unknown height":  (route("Ab", [(7, "t9"), (7, 2.5)]), "metal1 route Ab", "no known height"),
+    "diagonal":        (route("Ab", [(7, 1.2), (8, 2.5)]), "metal1 route Ab", "not horizontal"),
+    "outside":         (route("Ab", [(7, 1.2), (12, 1.2)]), "metal1 route Ab", "outside the cell"),
     "no pins":         (lambda data: data.pop("pins"), "pins", "no pins"),
     "idle pin":        (add_pin, "pin C", "reaches no device"),
+    "bad place":       (set_entry("place", "n:4", "middle"), "place n:4", "must be one of"),
+    "fill on a gate":  (set_entry("fill", "n:4", "high"), "fill n:4", "not a diffusion column"),
+    "bad fill":        (set_entry("fill", "n:5", "tight"), "fill n:5", "words must be"),
 }
 
 
@@ -80,6 +88,73 @@ def test_missing_rule(tmp_path):
     path.write_text(re.sub(r'(?m)^"Gat\.b".*\n', "", text))
     with pytest.raises(RuleError, match=rf"^{NAME}: .*Gat\.b"):
         build_cell(stick.load_cell(DESCRIPTION), rule_table.load(path))
+
+
+# Heights are only known once the rule table is read, so these fail when drawn.
+DRAWN = {
+    "above the cell": (route("Ab", [(7, 1.2), (7, 3.9)]), "metal1 route Ab", "outside the cell"),
+    "poly on diffusion": (lambda data: data["poly"].append(("Ab", [(7, 1.0), (8, 1.0)])),
+                          "poly route Ab", "crosses diffusion"),
+}
+
+
+@pytest.mark.parametrize("change, item, message", DRAWN.values(), ids=DRAWN.keys())
+def test_drawn_faults(rules, change, item, message):
+    with pytest.raises(stick.DescriptionError, match=f"^{NAME}: {re.escape(item)}: .*{message}"):
+        build_cell(parsed(change), rules)
+
+
+# ---- finger widths ----------------------------------------------------------
+
+def test_pmos_finger(geometry):
+    """A 1.12 um PMOS finger is drawn with Activ from 2.06 to 3.18 um, as in sg13g2_inv_1."""
+    assert geometry.bands[("p", 4)] == pytest.approx((2.06, 3.18))
+    x = _dbu(geometry.x[4])
+    line = db.Region(db.Box(x - 1, _dbu(1.8), x + 1, _dbu(3.5)))
+    activ = (geometry.region("Activ") & line).bbox()
+    assert (activ.bottom * DBU, activ.top * DBU) == pytest.approx((2.06, 3.18))
+    assert ("p", 4, "Bn", pytest.approx(1.12), 0.13) in geometry.gates
+
+
+# The template leaves 1.24 um for PMOS (NW.c above the well edge to pSD.i
+# below the implant edge) and 0.96 um for NMOS (pSD.j to NW.d).
+@pytest.mark.parametrize("key, width, room", [("p:4", 1.245, 1.24), ("n:4", 0.965, 0.96)])
+def test_too_wide(rules, key, width, room):
+    change = set_entry("widths", key, width)
+    device = f"{key[0]}mos of column {key[2:]}"
+    with pytest.raises(stick.DescriptionError,
+                       match=rf"^{NAME}: {device}: {width:.2f} um does not fit, "
+                             rf"the template leaves {room:.2f} um"):
+        build_cell(parsed(change), rules)
+
+
+@pytest.mark.parametrize("key, width", [("p:4", 1.24), ("n:4", 0.96)])
+def test_widest_fits(rules, key, width):
+    geometry = build_cell(parsed(set_entry("widths", key, width)), rules)
+    assert geometry.bands[(key[0], int(key[2:]))][1] - geometry.bands[(key[0], int(key[2:]))][0] \
+        == pytest.approx(width)
+
+
+def contacts_at(geometry, column, low, high):
+    x = geometry.x[column]
+    return sum(1 for (x1, y1, x2, y2), _ in geometry.boxes["Cont"]
+               if x1 < x < x2 and low <= y1 and y2 <= high)
+
+
+# Contacts fill each diffusion at the Cnt.a plus Cnt.b pitch: three on a
+# 1.12 um PMOS, two on a 0.74 um NMOS and one on the 0.55 um NMOS of the
+# B inverter, where two would need 0.64 um.
+@pytest.mark.parametrize("column, low, high, count", [(5, 2.06, 3.18, 3), (5, 0.70, 1.44, 2),
+                                                      (2, 0.48, 1.03, 1)])
+def test_contact_columns(geometry, column, low, high, count):
+    assert contacts_at(geometry, column, low, high) == count
+
+
+def test_fill_low(geometry):
+    """A stripe packed low starts one Cnt.c above the bottom of its finger."""
+    x = geometry.x[5]
+    bottoms = sorted(y1 for (x1, y1, x2, y2), _ in geometry.boxes["Cont"] if x1 < x < x2 and y1 > 2)
+    assert bottoms[0] == pytest.approx(2.06 + 0.07)
 
 
 # ---- command line -----------------------------------------------------------
@@ -118,8 +193,8 @@ def with_pin(geometry, net, box):
 
 
 def narrow_a(data):
-    index = data["metal1"].index(("A", [(0.3, 3.5), (0.3, 5.5)], 0.23))
-    data["metal1"][index] = ("A", [(0.3, 3.5), (0.3, 5.5)], 0.16)
+    index = data["metal1"].index(("A", [(10, 0.505), (10, 1.30)], 0.21))
+    data["metal1"][index] = ("A", [(10, 0.505), (10, 1.30)], 0.16)
 
 
 def test_pin_access(geometry):
@@ -199,7 +274,7 @@ def test_lef_pins(views):
 # ---- antenna figures --------------------------------------------------------
 
 def test_gate_area(geometry):
-    assert output.gate_area(geometry, "A") == pytest.approx((0.74 + 0.96) * 0.13)
+    assert output.gate_area(geometry, "A") == pytest.approx((0.74 + 1.12) * 0.13)
 
 
 def test_diffusion_area(geometry):
@@ -209,9 +284,16 @@ def test_diffusion_area(geometry):
 
 # ---- vertical template ------------------------------------------------------
 
+# Hand values: lanes sit M1.e (0.22 um) off the 0.44 um rails with a 0.16 um
+# wire, so at 0.22 + 0.22 + 0.08 = 0.52 um from each rail centre.
 def test_levels(rules):
     table = levels(rules)
-    heights = [table[track] for track in range(1, 9)]
-    assert heights == sorted(set(heights))
-    for track in range(1, 9):
-        assert table[track] + table[9 - track] == pytest.approx(3.78)
+    assert table["bottom"] == pytest.approx(0.52)
+    assert table["top"] == pytest.approx(3.78 - 0.52)
+    assert table["t4"] == pytest.approx(1.68)
+    assert table["poly_low"] == pytest.approx(1.44 + 0.07 + 0.065)
+    assert table["poly_high"] == pytest.approx(2.06 - 0.07 - 0.065)
+
+
+def test_device_limits(rules):
+    assert device_limits(rules) == {"n": pytest.approx((0.48, 1.44)), "p": pytest.approx((2.06, 3.30))}

@@ -21,6 +21,7 @@ class Geometry:
         self.grid = rules["grid"]
         self.boxes = {}             # layer -> list of (box in um, net or None)
         self.gates = []             # (row, column, net, width, length)
+        self.bands = {}             # (row, column) -> (bottom, top) of the device
         self.width = 0.0
         self.levels = {}
         self.x = []
@@ -47,51 +48,52 @@ def _dbu(value):
 
 # ---- vertical template ------------------------------------------------------
 
+def device_limits(rules):
+    """Lowest and highest edge a finger may take in each row, in um."""
+    well = rules.tpl("nwell_bottom")
+    return {"n": (rules.tpl("tie_psd_half") + rules["pSD.j"], well - rules["NW.d"]),
+            "p": (well + rules["NW.c"], rules.tpl("psd_top") - rules["pSD.i"])}
+
+
 def levels(rules):
-    """Heights of the eight horizontal tracks of the cell, in um."""
+    """Named heights of the cell, in um."""
     height = rules.tpl("height")
-    contact = rules["Cnt.a"] / 2
-    wire = rules["M1.a"] / 2
-    cap = rules["M1.c1"]
-    space = rules["M1.b"]
-    supply = max(rules.tpl("tie_half") + rules["Act.b"],
-                 rules.tpl("tie_psd_half") + rules["pSD.d"]) + rules["Cnt.c"] + contact
-    run = supply + contact + cap + space + wire
-    signal = run + wire + space + cap + contact
-    middle = signal + contact + cap + space + wire
-    low = {1: supply, 2: run, 3: signal, 4: middle}
-    table = dict(low)
-    for track, y in low.items():
-        table[9 - track] = height - y
-    table[0], table[9] = 0.0, height
+    lane = rules.tpl("rail_width") / 2 + rules["M1.e"] + rules["M1.a"] / 2
+    limits = device_limits(rules)
+    poly = rules["Gat.d"] + rules["Gat.a"] / 2
+    table = {"vss": 0.0, "vdd": height, "bottom": lane, "top": height - lane,
+             "poly_low": limits["n"][1] + poly, "poly_high": limits["p"][0] - poly}
+    for track in range(1, 9):
+        table[f"t{track}"] = track * rules.tpl("track_y")
     return table
 
 
-def channel_edges(rules, table):
-    """Fixed inner edge of each device row: nmos top and pmos bottom."""
-    edge = rules["Cnt.a"] / 2 + rules["Cnt.c"]
-    return {"n": table[3] + edge, "p": table[6] - edge}
+def band(rules, row, width, place):
+    """Bottom and top of a finger: against the channel or against the rail."""
+    low, high = device_limits(rules)[row]
+    toward_channel = (row == "n") == (place == "channel")
+    return (high - width, high) if toward_channel else (low, low + width)
 
 
-def y_of(geometry, track):
-    low, high = math.floor(track), math.ceil(track)
-    if low == high:
-        return geometry.levels[low]
-    part = track - low
-    return geometry.levels[low] + part * (geometry.levels[high] - geometry.levels[low])
+def y_of(geometry, point):
+    y = point[2]
+    return geometry.levels[y] if isinstance(y, str) else y
 
 
-def x_of(geometry, column):
-    low = max(0, min(len(geometry.x) - 1, math.floor(column)))
-    high = max(0, min(len(geometry.x) - 1, math.ceil(column)))
+def x_of(geometry, point):
+    column, offset = point[0], point[1]
+    last = len(geometry.x) - 1
+    low = max(0, min(last, math.floor(column)))
+    high = max(0, min(last, math.ceil(column)))
     if column < 0:
-        return geometry.x[0] + column * (geometry.x[1] - geometry.x[0])
-    if column > len(geometry.x) - 1:
-        last = len(geometry.x) - 1
-        return geometry.x[last] + (column - last) * (geometry.x[last] - geometry.x[last - 1])
-    if low == high:
-        return geometry.x[low]
-    return geometry.x[low] + (column - low) * (geometry.x[high] - geometry.x[low])
+        x = geometry.x[0] + column * (geometry.x[1] - geometry.x[0])
+    elif column > last:
+        x = geometry.x[last] + (column - last) * (geometry.x[last] - geometry.x[last - 1])
+    elif low == high:
+        x = geometry.x[low]
+    else:
+        x = geometry.x[low] + (column - low) * (geometry.x[high] - geometry.x[low])
+    return x + offset
 
 
 # ---- horizontal placement ---------------------------------------------------
@@ -100,15 +102,10 @@ def _contacted(cell, column):
     return any(uses(cell, net) > 1 for net in column.nets.values())
 
 
-def _is_supply(column):
-    return any(column.nets[row] == ROW_SUPPLY[row] for row in ROWS)
-
-
 def place_columns(cell, rules):
     half_contact = rules["Cnt.a"] / 2
     half_gate = rules["Gat.a"] / 2
     contacted = half_contact + rules["Cnt.f"] + half_gate
-    beside_supply = half_contact + rules["Cnt.c"] + rules["Gat.d"] + half_gate
     open_pitch = rules["Gat.b"] / 2 + half_gate
     diffusion_break = 2 * (half_contact + rules["Cnt.c"]) + rules["Act.b"]
 
@@ -120,15 +117,27 @@ def place_columns(cell, rules):
                 step = diffusion_break
             else:
                 diff = column if column.kind == "diff" else before
-                if _is_supply(diff):
-                    step = max(contacted, beside_supply)
-                elif _contacted(cell, diff):
-                    step = contacted
-                else:
-                    step = open_pitch
+                step = contacted if _contacted(cell, diff) else open_pitch
             x += step + column.extra_space
         positions.append(x)
     return positions
+
+
+def _neighbours(cell, index):
+    """Gate columns that share the diffusion at index."""
+    columns = cell.columns
+    found = []
+    if index > 0 and not columns[index].break_before:
+        found.append(index - 1)
+    if index + 1 < len(columns) and not columns[index + 1].break_before:
+        found.append(index + 1)
+    return found
+
+
+def _ends(cell):
+    columns = cell.columns
+    return {index for index, column in enumerate(columns)
+            if column.kind == "diff" and len(_neighbours(cell, index)) < 2}
 
 
 # ---- cell -------------------------------------------------------------------
@@ -143,16 +152,15 @@ def build_cell(cell, rules):
 def _build(cell, rules):
     geometry = Geometry(cell, rules)
     geometry.levels = levels(rules)
-    edges = channel_edges(rules, geometry.levels)
     height = rules.tpl("height")
     site = rules.tpl("site")
-    half_contact = rules["Cnt.a"] / 2
-    enclosure = half_contact + rules["Cnt.c"]
+    enclosure = rules["Cnt.a"] / 2 + rules["Cnt.c"]
 
     # columns and cell width
     positions = place_columns(cell, rules)
     span = positions[-1] - positions[0] + 2 * enclosure
-    margin = rules["Act.b"] / 2
+    # half the Activ space to a neighbour, and room for pSD round P+ past the edge
+    margin = max(rules["Act.b"] / 2, rules["pSD.c"] - rules.tpl("psd_overhang"))
     width = math.ceil((span + 2 * margin - 1e-9) / site) * site
     offset = geometry.snap((width - span) / 2 + enclosure)
     if cell.shift is not None:
@@ -163,27 +171,24 @@ def _build(cell, rules):
     geometry.x = [offset + p for p in positions]
     geometry.width = round(width, 6)
 
-    # device widths against the template
-    limits = {"n": edges["n"] - (rules.tpl("tie_psd_half") + rules["pSD.j"]),
-              "p": (rules.tpl("psd_top") - rules["pSD.i"]) - edges["p"]}
+    # fingers against the template
+    limits = device_limits(rules)
+    smallest = rules["Cnt.a"] + 2 * rules["Cnt.c"]
     for (row, index), value in sorted(cell.widths.items()):
-        if value > limits[row] + 1e-9:
-            cell.fail(f"{row}mos width of column {index}",
-                      f"{value} um exceeds the {limits[row]:.3f} um that the template holds")
-        if value < rules["Cnt.a"] + 2 * rules["Cnt.c"] - 1e-9:
-            cell.fail(f"{row}mos width of column {index}", f"{value} um holds no contact")
+        device = f"{row}mos of column {index}"
+        room = limits[row][1] - limits[row][0]
+        if value > room + 1e-9:
+            cell.fail(device, f"{value:.2f} um does not fit, the template leaves {room:.2f} um")
+        if value < smallest - 1e-9:
+            cell.fail(device, f"{value:.2f} um holds no contact ({smallest:.2f} um at least)")
+        geometry.bands[(row, index)] = band(rules, row, value, cell.places[(row, index)])
 
     _template(geometry, rules, width, height)
-    _devices(geometry, rules, edges)
+    _devices(geometry, rules)
     _routes(geometry, rules)
+    _check_poly(geometry)
     _check_shorts(geometry)
     return geometry
-
-
-def _channel(edges, row, width):
-    if row == "n":
-        return edges["n"] - width, edges["n"]
-    return edges["p"], edges["p"] + width
 
 
 def _template(geometry, rules, width, height):
@@ -197,82 +202,88 @@ def _template(geometry, rules, width, height):
     geometry.add("pSD", -overhang, rules.tpl("psd_bottom"), width + overhang, rules.tpl("psd_top"))
     geometry.add("pSD", -overhang, -rules.tpl("tie_psd_half"), width + overhang,
                  rules.tpl("tie_psd_half"))
+    half = rules["Cnt.a"] / 2
+    pitch = rules.tpl("tie_pitch")
     for y, net in ((0.0, "VSS"), (height, "VDD")):
         geometry.add("Activ", 0, y - tie, width, y + tie, net)
         geometry.add("Metal1", 0, y - rail, width, y + rail, net)
-        pitch = rules.tpl("tie_pitch")
         x = pitch / 2
         while x < width:
-            half = rules["Cnt.a"] / 2
             geometry.add("Cont", x - half, y - half, x + half, y + half, net)
             x += pitch
 
 
-def _devices(geometry, rules, edges):
+def _devices(geometry, rules):
     cell = geometry.cell
     columns = cell.columns
     half_gate = rules["Gat.a"] / 2
-    half_contact = rules["Cnt.a"] / 2
-    enclosure = half_contact + rules["Cnt.c"]
+    enclosure = rules["Cnt.a"] / 2 + rules["Cnt.c"]
     reach_min = rules["Act.c"] + half_gate
     endcap = rules["Gat.c"]
-    cap = rules["M1.c1"]
-    rail = rules.tpl("rail_width") / 2
-    height = rules.tpl("height")
-    contact_track = {("n", True): 1, ("n", False): 3, ("p", True): 8, ("p", False): 6}
+    ends = _ends(cell)
 
-    ends = set()
-    for index, column in enumerate(columns):
-        last = index == len(columns) - 1
-        if column.kind == "diff" and (index == 0 or column.break_before or last
-                                      or columns[index + 1].break_before):
-            ends.add(index)
-
-    # gates
+    # gates and their diffusion
     for column in columns:
         if column.kind != "gate":
             continue
-        x = geometry.x[column.index]
-        left, right = geometry.x[column.index - 1], geometry.x[column.index + 1]
-        reach_left = max(x - left + (enclosure if column.index - 1 in ends else 0), reach_min)
-        reach_right = max(right - x + (enclosure if column.index + 1 in ends else 0), reach_min)
-        spans = {}
+        index = column.index
+        x = geometry.x[index]
+        left, right = geometry.x[index - 1], geometry.x[index + 1]
+        reach_left = max(x - left + (enclosure if index - 1 in ends else 0), reach_min)
+        reach_right = max(right - x + (enclosure if index + 1 in ends else 0), reach_min)
+        bands = {row: geometry.bands[(row, index)] for row in ROWS}
         for row in ROWS:
-            width = cell.widths[(row, column.index)]
-            bottom, top = _channel(edges, row, width)
-            spans[row] = (bottom, top)
+            bottom, top = bands[row]
             geometry.add("Activ", x - reach_left, bottom, x + reach_right, top, None)
-            geometry.gates.append((row, column.index, column.nets[row], width, rules["Gat.a"]))
-        shared = column.nets["n"] == column.nets["p"]
-        if shared:
-            geometry.add("GatPoly", x - half_gate, spans["n"][0] - endcap,
-                         x + half_gate, spans["p"][1] + endcap, column.nets["n"])
+            geometry.gates.append((row, index, column.nets[row], top - bottom, rules["Gat.a"]))
+        if column.nets["n"] == column.nets["p"]:
+            geometry.add("GatPoly", x - half_gate, bands["n"][0] - endcap,
+                         x + half_gate, bands["p"][1] + endcap, column.nets["n"])
         else:
             for row in ROWS:
-                bottom, top = spans[row]
+                bottom, top = bands[row]
                 geometry.add("GatPoly", x - half_gate, bottom - endcap,
                              x + half_gate, top + endcap, column.nets[row])
 
     # diffusion contacts
     for column in columns:
-        if column.kind != "diff" or not _contacted(cell, column):
-            continue
-        x = geometry.x[column.index]
-        for row in ROWS:
-            net = column.nets[row]
-            supply = net == ROW_SUPPLY[row]
-            y = geometry.levels[contact_track[(row, supply)]]
-            geometry.add("Cont", x - half_contact, y - half_contact,
-                         x + half_contact, y + half_contact, net)
-            geometry.add("Activ", x - enclosure, y - enclosure, x + enclosure, y + enclosure, None)
-            pad = half_contact + cap
-            geometry.add("Metal1", x - pad, y - pad, x + pad, y + pad, net)
-            if supply:
-                inner = edges[row]
-                geometry.add("Activ", x - enclosure, y, x + enclosure, inner, None)
-                strap = half_contact + cap
-                rail_edge = rail if row == "n" else height - rail
-                geometry.add("Metal1", x - strap, rail_edge, x + strap, y, net)
+        if column.kind == "diff" and _contacted(cell, column):
+            for row in ROWS:
+                _contact_column(geometry, rules, column, row)
+
+
+def _contact_column(geometry, rules, column, row):
+    """A column of contacts that fills the diffusion, with its Metal1."""
+    cell = geometry.cell
+    index, net = column.index, column.nets[row]
+    size, space, inset = rules["Cnt.a"], rules["Cnt.b"], rules["Cnt.c"]
+    cap = rules["M1.c1"]
+    spans = [geometry.bands[(row, gate)] for gate in _neighbours(cell, index)]
+    bottom = max(s[0] for s in spans) + inset
+    top = min(s[1] for s in spans) - inset
+    if top - bottom < size - 1e-9:
+        cell.fail(f"{row} diffusion of column {index}", "leaves no room for a contact")
+    count = int((top - bottom - size) / (size + space) + 1e-9) + 1
+    length = count * size + (count - 1) * space
+    pack, caps = cell.fills.get((row, index), ("center", "end"))
+    start = {"low": bottom, "high": top - length,
+             "center": geometry.snap((bottom + top - length) / 2)}[pack]
+
+    x = geometry.x[index]
+    half = size / 2
+    for k in range(count):
+        y = start + k * (size + space)
+        geometry.add("Cont", x - half, y, x + half, y + size, net)
+    side = half + (cap if caps == "side" else 0)
+    end = 0 if caps == "side" else cap
+    low, high = start - end, start + length + end
+    if net == ROW_SUPPLY[row]:
+        rail = rules.tpl("rail_width") / 2
+        if row == "n":
+            low = rail
+        else:
+            high = rules.tpl("height") - rail
+    geometry.add("Metal1", x - side, low, x + side, high, net)
 
 
 def _routes(geometry, rules):
@@ -281,39 +292,77 @@ def _routes(geometry, rules):
     line = rules["Gat.a"] / 2
     half_contact = rules["Cnt.a"] / 2
     poly_pad = half_contact + rules["Cnt.d"]
-    metal_pad = half_contact + rules["M1.c1"]
+    metal_cap = half_contact + rules["M1.c1"]
 
     for layer, routes, default_half in (("Metal1", cell.metal1, wire), ("GatPoly", cell.poly, line)):
         for net, points, width in routes:
             half = width / 2 if width else default_half
             bar = layer == "Metal1" and width and net in cell.pins
+            for point in points:
+                _inside(geometry, f"{layer.lower()} route {net}", point)
             for a, b in zip(points, points[1:]):
-                x1, y1 = x_of(geometry, a[0]), y_of(geometry, a[1])
-                x2, y2 = x_of(geometry, b[0]), y_of(geometry, b[1])
+                x1, y1 = x_of(geometry, a), y_of(geometry, a)
+                x2, y2 = x_of(geometry, b), y_of(geometry, b)
+                if abs(x1 - x2) > 1e-9 and abs(y1 - y2) > 1e-9:
+                    cell.fail(f"{layer.lower()} route {net}", f"segment at ({x1:.3f}, {y1:.3f}) "
+                                                              f"is not horizontal or vertical")
                 if bar and abs(x1 - x2) < 1e-9:
                     x1 = x2 = _on_track(geometry, x1, net)
-                geometry.add(layer, min(x1, x2) - half, min(y1, y2) - half,
+                target = "Metal1" if layer == "Metal1" else "GatPolyRoute"
+                geometry.add(target, min(x1, x2) - half, min(y1, y2) - half,
                              max(x1, x2) + half, max(y1, y2) + half, net)
 
-    bars = {(net, points[0][0]) for net, points, width in cell.metal1
-            if width and net in cell.pins and points[0][0] == points[-1][0]}
+    bars = {(net, x_of(geometry, points[0])) for net, points, width in cell.metal1
+            if width and net in cell.pins and points[0][:2] == points[-1][:2]}
     for net, point in cell.contacts:
-        x, y = x_of(geometry, point[0]), y_of(geometry, point[1])
-        if (net, point[0]) in bars:
+        _inside(geometry, f"contact {net}", point)
+        x, y = x_of(geometry, point), y_of(geometry, point)
+        if (net, x) in bars:
             x = _on_track(geometry, x, net)
         geometry.add("Cont", x - half_contact, y - half_contact, x + half_contact, y + half_contact, net)
-        geometry.add("GatPoly", x - poly_pad, y - poly_pad, x + poly_pad, y + poly_pad, net)
-        geometry.add("Metal1", x - metal_pad, y - metal_pad, x + metal_pad, y + metal_pad, net)
+        geometry.add("GatPolyRoute", x - poly_pad, y - poly_pad, x + poly_pad, y + poly_pad, net)
+        if not _capped(geometry, net, x, y):
+            geometry.add("Metal1", x - metal_cap, y - half_contact, x + metal_cap, y + half_contact, net)
+
+    # routed poly joins the gates on the drawn layer
+    geometry.boxes.setdefault("GatPoly", []).extend(geometry.boxes.get("GatPolyRoute", []))
+
+
+def _capped(geometry, net, x, y):
+    """Whether Metal1 of the net already caps a contact at (x, y) above and below."""
+    half = geometry.rules["Cnt.a"] / 2
+    cap = geometry.rules["M1.c1"]
+    need = db.Region(db.Box(_dbu(x - half), _dbu(y - half - cap), _dbu(x + half), _dbu(y + half + cap)))
+    return (need - geometry.region("Metal1", net)).is_empty()
+
+
+def _inside(geometry, item, point):
+    y = y_of(geometry, point)
+    if not -1e-9 <= y <= geometry.rules.tpl("height") + 1e-9:
+        geometry.cell.fail(item, f"point at y = {y:.3f} lies outside the cell")
 
 
 def _on_track(geometry, x, net):
     """Pin bars are centred on the nearest Metal2 track of the block."""
     pitch = geometry.rules.tpl("track_x")
     track = round(x / pitch) * pitch
-    if abs(track - x) > pitch / 8:
+    if abs(track - x) > pitch / 8 + 1e-9:
         geometry.cell.fail(f"pin {net}", f"bar at x = {x:.3f} is {abs(track - x):.3f} um "
                                          f"from the nearest Metal2 track")
     return track
+
+
+# ---- checks -----------------------------------------------------------------
+
+def _check_poly(geometry):
+    """Routed poly must not cross diffusion, where it would make a device."""
+    diffusion = geometry.region("Activ")
+    for net in sorted({n for _, n in geometry.boxes.get("GatPolyRoute", []) if n}):
+        crossing = geometry.region("GatPolyRoute", net) & diffusion
+        if not crossing.is_empty():
+            box = crossing.bbox()
+            geometry.cell.fail(f"poly route {net}", f"crosses diffusion near "
+                                                    f"({box.left * DBU:.3f}, {box.bottom * DBU:.3f})")
 
 
 def _check_shorts(geometry):

@@ -47,8 +47,7 @@ def label_points(geometry):
         if region.is_empty():
             cell.fail(f"pin {net}", "has no Metal1")
         if net in cell.labels:
-            column, track = cell.labels[net]
-            x, y = x_of(geometry, column), y_of(geometry, track)
+            x, y = x_of(geometry, cell.labels[net]), y_of(geometry, cell.labels[net])
             probe = db.Region(db.Box(_dbu(x) - 1, _dbu(y) - 1, _dbu(x) + 1, _dbu(y) + 1))
             if (probe - region).count():
                 cell.fail(f"label {net}", f"point ({x:.3f}, {y:.3f}) is not on its Metal1")

@@ -10,7 +10,13 @@ SUPPLIES = {"VDD", "VSS"}
 ROWS = ("n", "p")
 ROW_SUPPLY = {"n": "VSS", "p": "VDD"}
 STEP_COLUMN = 0.05
-STEP_TRACK = 0.25
+STEP_Y = 0.005
+PLACES = ("channel", "rail")
+PACKS = ("center", "low", "high")
+CAPS = ("end", "side")
+
+# named heights, resolved against the rule table when the cell is drawn
+LEVELS = {"vss", "vdd", "bottom", "top", "poly_low", "poly_high"} | {f"t{k}" for k in range(1, 9)}
 
 
 class DescriptionError(Exception):
@@ -39,6 +45,8 @@ class Cell:
     source: Path = None
     nets: set = field(default_factory=set)
     shift: float = None
+    places: dict = field(default_factory=dict)      # (row, column) -> "channel" or "rail"
+    fills: dict = field(default_factory=dict)       # (row, column) -> (pack, caps)
 
     def fail(self, item, message):
         raise DescriptionError(f"{self.name}: {item}: {message}")
@@ -72,8 +80,8 @@ def parse(data, path=None):
     def fail(item, message):
         raise DescriptionError(f"{name}: {item}: {message}")
 
-    known = {"name", "pins", "nmos", "pmos", "widths", "space", "shift", "metal1", "poly",
-             "contacts", "labels"}
+    known = {"name", "pins", "nmos", "pmos", "widths", "place", "fill", "space", "shift",
+             "metal1", "poly", "contacts", "labels"}
     for key in data:
         if key not in known:
             fail(key, "unknown key")
@@ -90,6 +98,8 @@ def parse(data, path=None):
     nets = {net for column in columns for net in column.nets.values() if net}
     nets |= SUPPLIES | set(pins)
     widths = _widths(data.get("widths", {}), columns, fail)
+    places = _places(data.get("place", {}), columns, fail)
+    fills = _fills(data.get("fill", {}), columns, fail)
     for index, extra in data.get("space", {}).items():
         if not isinstance(index, int) or not 0 < index < len(columns):
             fail(f"space {index}", "not a column after the first")
@@ -100,8 +110,8 @@ def parse(data, path=None):
     shift = data.get("shift")
     if shift is not None and (not isinstance(shift, (int, float)) or not 0 <= shift <= 1):
         fail("shift", f"must be a length from 0 to 1 um, not {shift!r}")
-    cell = Cell(name, dict(pins), columns, widths, [], [], [], {}, path, nets)
-    cell.shift = shift
+    cell = Cell(name, dict(pins), columns, widths, [], [], [], {}, path, nets,
+                shift, places, fills)
     cell.metal1 = [_route(cell, "metal1", item) for item in data.get("metal1", [])]
     cell.poly = [_route(cell, "poly", item) for item in data.get("poly", [])]
     cell.contacts = [_contact(cell, item) for item in data.get("contacts", [])]
@@ -162,43 +172,93 @@ def _columns(data, fail):
     return columns
 
 
-def _widths(table, columns, fail):
-    widths = {}
-    default = {row: table.get(row) for row in ROWS}
-    for row in ROWS:
-        if not isinstance(default[row], (int, float)) or default[row] <= 0:
-            fail("widths", f"default {row} width missing")
+def _keyed(table, columns, kind, item, fail):
+    """Entries keyed n, p, n:COLUMN or p:COLUMN, the column of the given kind."""
+    out = {}
+    if not isinstance(table, dict):
+        fail(item, "must be a table")
     for key, value in table.items():
-        if key in ROWS:
-            continue
-        row, _, number = key.partition(":")
-        if row not in ROWS or not number.isdigit():
-            fail(f"widths {key}", "key must be n:COLUMN or p:COLUMN")
-        index = int(number)
-        if index >= len(columns) or columns[index].kind != "gate":
-            fail(f"widths {key}", "is not a gate column")
-        if not isinstance(value, (int, float)) or value <= 0:
-            fail(f"widths {key}", f"bad width {value!r}")
+        row, _, number = str(key).partition(":")
+        if row not in ROWS or (number and not number.isdigit()):
+            fail(f"{item} {key}", "key must be n, p, n:COLUMN or p:COLUMN")
+        if number:
+            index = int(number)
+            if index >= len(columns) or columns[index].kind != kind:
+                fail(f"{item} {key}", f"is not a {'gate' if kind == 'gate' else 'diffusion'} column")
+            out[(row, index)] = (f"{item} {key}", value)
+        else:
+            out[row] = (f"{item} {key}", value)
+    return out
+
+
+def _widths(table, columns, fail):
+    entries = _keyed(table, columns, "gate", "widths", fail)
+    for label, value in entries.values():
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or value <= 0:
+            fail(label, f"bad width {value!r}")
+    for row in ROWS:
+        if row not in entries:
+            fail("widths", f"default {row} width missing")
+    widths = {}
     for column in columns:
         if column.kind == "gate":
             for row in ROWS:
-                widths[(row, column.index)] = float(table.get(f"{row}:{column.index}", default[row]))
+                widths[(row, column.index)] = float(entries.get((row, column.index), entries[row])[1])
     return widths
 
 
+def _places(table, columns, fail):
+    entries = _keyed(table, columns, "gate", "place", fail)
+    for label, value in entries.values():
+        if value not in PLACES:
+            fail(label, f"must be one of {', '.join(PLACES)}, not {value!r}")
+    places = {}
+    for column in columns:
+        if column.kind == "gate":
+            for row in ROWS:
+                default = entries.get(row, (None, "channel"))
+                places[(row, column.index)] = entries.get((row, column.index), default)[1]
+    return places
+
+
+def _fills(table, columns, fail):
+    """Contact column options of diffusions: packing and Metal1 end caps."""
+    entries = _keyed(table, columns, "diff", "fill", fail)
+    fills = {}
+    for key, (label, value) in entries.items():
+        words = value.split() if isinstance(value, str) else [None]
+        if any(w not in PACKS + CAPS for w in words):
+            fail(label, f"words must be from {', '.join(PACKS + CAPS)}, not {value!r}")
+        pack = next((w for w in words if w in PACKS), "center")
+        caps = next((w for w in words if w in CAPS), "end")
+        fills[key] = (pack, caps)
+    return fills
+
+
 def _point(cell, item, point):
-    if not (isinstance(point, (tuple, list)) and len(point) == 2
-            and all(isinstance(v, (int, float)) for v in point)):
-        cell.fail(item, f"point must be (column, track), not {point!r}")
-    column, track = float(point[0]), float(point[1])
-    on_grid = (abs(column / STEP_COLUMN - round(column / STEP_COLUMN)) < 1e-6
-               and abs(track / STEP_TRACK - round(track / STEP_TRACK)) < 1e-6)
-    if not on_grid:
-        cell.fail(item, f"point {point} is off the grid (columns in {STEP_COLUMN}, "
-                        f"tracks in {STEP_TRACK})")
-    if not (-0.5 <= column <= len(cell.columns) - 0.5) or not (0 <= track <= 9):
+    """(x, y): x a column or (column, offset in um); y in um or a named height."""
+    if not (isinstance(point, (tuple, list)) and len(point) == 2):
+        cell.fail(item, f"point must be (column, y), not {point!r}")
+    x, y = point
+    offset = 0.0
+    if isinstance(x, (tuple, list)) and len(x) == 2 and all(isinstance(v, (int, float)) for v in x):
+        x, offset = x
+        if abs(offset / STEP_Y - round(offset / STEP_Y)) > 1e-6:
+            cell.fail(item, f"point {point} is off the grid (offsets in {STEP_Y} um)")
+    if not isinstance(x, (int, float)) or isinstance(x, bool):
+        cell.fail(item, f"point {point} has no column")
+    if abs(x / STEP_COLUMN - round(x / STEP_COLUMN)) > 1e-6:
+        cell.fail(item, f"point {point} is off the grid (columns in {STEP_COLUMN})")
+    if isinstance(y, str):
+        if y not in LEVELS:
+            cell.fail(item, f"point {point} names no known height")
+    elif not isinstance(y, (int, float)) or isinstance(y, bool):
+        cell.fail(item, f"point {point} has no height")
+    elif abs(y / STEP_Y - round(y / STEP_Y)) > 1e-6:
+        cell.fail(item, f"point {point} is off the grid (heights in {STEP_Y} um)")
+    if not -0.5 <= x <= len(cell.columns) - 0.5:
         cell.fail(item, f"point {point} lies outside the cell")
-    return (column, track)
+    return (float(x), float(offset), y if isinstance(y, str) else float(y))
 
 
 def _route(cell, layer, item):
@@ -213,7 +273,7 @@ def _route(cell, layer, item):
         cell.fail(label, "needs at least two points")
     points = [_point(cell, label, p) for p in points]
     for a, b in zip(points, points[1:]):
-        if a[0] != b[0] and a[1] != b[1]:
+        if a[:2] != b[:2] and a[2] != b[2]:
             cell.fail(label, f"segment {a} to {b} is not horizontal or vertical")
     if width is not None and (not isinstance(width, (int, float)) or not 0.1 <= width <= 1.0):
         cell.fail(label, f"width {width!r} is not a length between 0.1 and 1 um")

@@ -4,7 +4,7 @@
 
 rosum is a library of standard cells for IHP SG13G2 that abut and route with sg13g2_stdcell. It uses the same 3.78 um template and 0.48 um site, with rails and pins on Metal1. The central cells are the low-cost approximate full adders LCAFA1 to LCAFA4 of "Design of Low-Cost Approximate CMOS Full Adders" (Yan et al., ISCAS 2023), in which transmission gates are steered by the carry input and its complement. Exact full adders, an XOR, a half adder and a majority cell are placed beside them, so that an exact bit can be replaced by an approximate one cell for cell.
 
-Every cell is generated in Python with klayout.db from one rule table (tech/sg13g2_rules.toml). No PCell and no kit cell is used.
+Every cell is generated in Python with klayout.db from one rule table (tech/sg13g2_rules.toml). No PCell and no kit cell is used. A finger may be as wide as the kit's own (PMOS 1.12 um with Activ from 2.06 to 3.18 um, NMOS 0.74 to 0.88 um), and the template leaves room for 1.24 um PMOS and 0.96 um NMOS. A wider finger stops the generator with a message that names the cell, the device and the room left. Every source and drain carries a column of contacts that fills it at the Cnt.a and Cnt.b pitch.
 
 ## 2. Set-up
 
@@ -42,9 +42,11 @@ The cells built so far are listed below. Width and transistor count are printed 
 
 | Cell | Function | Width (sites) | Width (um) | Area (um2) | Transistors |
 |---|---|---|---|---|---|
-| rosum_xor2tg_1 | X = A ^ B | 11 | 5.28 | 19.96 | 10 |
+| rosum_xor2tg_1 | X = A ^ B | 10 | 4.80 | 18.14 | 10 |
 
-rosum_xor2tg_1 passes A through two inverters (An, Ab) and B through one (Bn). One transmission gate passes An while B is high and the other passes Ab while B is low, so every input pin reaches gates only and X is driven through one transmission gate from a static inverter. The architecture estimated 10 to 12 transistors. The cell is 3 sites wider than sg13g2_xor2_1 (8 sites, 10 transistors) because the B inverter sits between the two transmission gates, so that B and Bn reach both gates without crossing, and because the two halves of X join over the NMOS row.
+rosum_xor2tg_1 passes A through two inverters (An, Ab) and B through one (Bn). One transmission gate passes An while B is high and the other passes Ab while B is low, so every input pin reaches gates only and X is driven through one transmission gate from a static inverter. The transmission gates and the A and An inverters have the widths of sg13g2_inv_1 (NMOS 0.74 um, PMOS 1.12 um). The B inverter drives only the four gates of the pair and is 0.55 um and 0.84 um.
+
+The B inverter stands in a strip of its own with its supply at the left edge. The other eight transistors share one strip in the order An, TG1, X, TG2, Ab, An inverter, supply, A inverter, An. No supply strap lies between Bn and the transmission gates, so Bn reaches the PMOS gate of TG1 in poly over the channel and the NMOS gate of TG2 along the bottom lane, while B runs in poly from its own gate to the other two. An reaches TG1 along the top lane. The cell is 2 sites wider than sg13g2_xor2_1 (8 sites, 10 transistors) and 1 site wider than the first review asked, and its row in signoff/pending says what stands in the way.
 
 ## 6. Repository
 
