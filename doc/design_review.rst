@@ -129,17 +129,17 @@ now carries it.
 3. Cases from a second reading
 ==============================
 
-A second review read the plan and the specification again and raised three
-cases. Nothing was simulated for them. All three hold for the plan as written,
-in circuit rule 2 of Section 2.2 and in the method of Section 4.2 of "rosum
-architecture". They concern rosum_fa_1, rosum_ha_1 and the characteriser, none
-of which is built yet, so each case is recorded as a rule or method for that
-part and listed as pending. rosum_xor2tg_1 has a single output, so the first
-case cannot arise in it.
+A second reading of the plan and the specification gave three more cases.
+Nothing was simulated for them, so the delays and event rates in the failing
+cases are estimates. The plan was changed as the fix column says, in Sections
+2.2 and 4.2 of "rosum architecture".
 
-All three are rated high, because each leaves a delivered Liberty view wrong
-in a way that the arcs re-simulation of sign-off cannot see. The cases are
-listed below.
+The covering tests do not exist yet. They need rosum_fa_1, rosum_ha_1,
+rosum_lcafa2_1 and the characteriser, none of which is built, so every case
+stays on the pending list. rosum_xor2tg_1 has a single output, so DR-8 cannot
+arise in it.
+
+The cases are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -148,60 +148,51 @@ listed below.
    * - ID
      - Failing case
      - Severity
-     - Rule or fix recorded
+     - Fix
      - Covering test or run
      - Test exists
    * - DR-8
-     - In rosum_fa_1 with SUM = H ? !C : C' and COUT = H ? C' : A' (H = A^B,
-       C' the inverse of !C), set A = 1 and B = 0 and let C rise. The !C
-       inverter discharges the load of SUM through a transmission gate while it
-       also drives C', and so COUT. At about 0.4 mA the row load of 23.4 fF on
-       SUM adds about 35 ps to C to COUT, and 300 fF adds several hundred.
-       The C to COUT table is indexed by the load of COUT alone, so OpenSTA
-       reports a routed carry path as faster than it is, and a re-simulation
-       at the same SUM load still passes. rosum_ha_1 has the same path
-       through !B.
+     - Take rosum_fa_1 with SUM = H ? !C : C' and COUT = H ? C' : A' (H = A^B,
+       with C' the inverse of !C). The !C inverter drives the load of SUM
+       through a transmission gate and also drives C', which feeds COUT. With
+       A = 1, B = 0 and C rising, a load of 23.4 fF on SUM adds about 35 ps to
+       the delay from C to COUT, and 300 fF adds hundreds of picoseconds. The
+       C to COUT table is indexed by the load of COUT alone, so a routed carry
+       path is slower than OpenSTA reports. rosum_ha_1 can show the same
+       effect through !B.
      - high
-     - For rosum_fa_1 and rosum_ha_1, circuit rule 2 gains this rule. A stage
-       that drives an output through a transmission gate must not feed logic
-       of another output, otherwise a restoring inverter is put between that
-       gate and the output pin.
-     - An ngspice run at typ of C to COUT of rosum_fa_1, and of B to COUT of
-       rosum_ha_1, with SUM unloaded and then at 300 fF. The delay
-       must move by no more than the arcs tolerance of 5 % or 2 ps.
-     - Not yet (rosum_fa_1 and rosum_ha_1)
+     - A stage that drives an output through a transmission gate must not feed
+       logic of another output. Where a circuit needs that stage for both
+       outputs, a restoring inverter is placed between the gate and the
+       output pin (Section 2.2, rule 6).
+     - For every cell with two outputs, each arc of one output is run in
+       ngspice with the other output loaded by 1 fF and then by 300 fF. The
+       change in delay is printed and must lie within the specification's
+       arcs tolerance of 5 % or 2 ps.
+     - Not yet (rosum_fa_1, rosum_ha_1 and the other two-output cells)
    * - DR-9
-     - Energy is measured only in arc runs, where an output switches. In
-       rosum_lcafa2_1 with C = 1 and B = 0, a toggle of A leaves SUM at !B and
-       COUT at 1, yet the inverter of A and the A^B stage switch and draw
-       supply charge. C = 0 with A and B toggling together does the same.
-       Liberty has no energy for these events, so OpenSTA leaves them out. In
-       lpaa16 they occur in about one random vector in eight for each low
-       bit, and on every toggle of A while cin stays at 1, so the power
-       target of 0.9 can be met on energy that was never counted. The
-       instance check of DR-6 uses the same Liberty energy and agrees.
-     - high
-     - The characteriser must give input-pin internal_power for the states in
-       which no output switches. One instance's total power is compared with
-       the ngspice supply energy over a short vector sequence, not with its
-       own Liberty energy.
-     - That comparison on rosum_lcafa2_1 at typ, over a sequence that
-       contains such toggles
-     - Not yet (the characteriser and the lpaa16 study)
+     - An input edge that switches no output still draws supply charge, and
+       no timing arc carries it. An example is rosum_lcafa2_1 with C = 1 and
+       B = 0 while A toggles. In lpaa16 such events occur in about one vector
+       in eight for each low bit, so the power target could be met on energy
+       that is never counted.
+     - medium
+     - Each input pin gets internal_power groups for the states in which no
+       output switches. The supply energy of one cell in ngspice over a
+       vector sequence is compared with the sum booked from its Liberty
+       (Section 4.2).
+     - That comparison on rosum_lcafa2_1 over a fixed vector sequence, which
+       must agree within 10 %
+     - Not yet (the characteriser)
    * - DR-10
-     - Internal energy is the supply charge less leakage and the load's CV2.
-       In rosum_lcafa2_1 with A = B = 0 and C rising, SUM and COUT both rise
-       on one packet of charge. The C to SUM run books all of it on SUM and
-       the C to COUT run books it again on COUT, each keeping the load energy
-       of the other output too. OpenSTA adds both, so the event counts about
-       twice, while each arc still re-simulates correctly alone. In lpaa16
-       cin toggles in half the random vectors and the baseline's low bits use
-       single-output cells, so the power ratio is wrong, and the 25 % check
-       of DR-6 uses the same energies and cannot see the factor of 2.
-     - high
-     - The CV2 of every switching load is subtracted, and each event's
-       internal energy is split among the outputs that switch, so that their
-       sum equals the measured energy.
-     - The split energies of C rising in rosum_lcafa2_1, summed and compared
-       with one ngspice run of that event
+     - An input edge that switches SUM and COUT together is booked whole in
+       the groups of both outputs. In rosum_lcafa2_1 with A = B = 0 and C
+       rising, both outputs rise on one packet of charge, and OpenSTA counts
+       about twice its energy.
+     - medium
+     - The CV2 of every load that switches is subtracted, and the energy of
+       the event is divided between the outputs that switch, so that the
+       parts add up to the measured energy (Section 4.2).
+     - The vector-sequence comparison of DR-9, with a sequence that contains
+       an event switching both outputs
      - Not yet (the characteriser)
