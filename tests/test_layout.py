@@ -157,6 +157,15 @@ def test_fill_low(geometry):
     assert bottoms[0] == pytest.approx(2.06 + 0.07)
 
 
+# A node that joins two devices and nothing else gets no contact. The VDD
+# contacts above it still set the gate pitch (2 x 0.255 um).
+def test_series_node(rules):
+    geometry = build_cell(stick.load_cell(CASES / "rosum_stack_case.py"), rules)
+    assert contacts_at(geometry, 2, 0.70, 1.44) == 0
+    assert contacts_at(geometry, 2, 2.06, 3.18) == 3
+    assert geometry.x[3] - geometry.x[1] == pytest.approx(0.51)
+
+
 # ---- command line -----------------------------------------------------------
 
 def generate(root):
@@ -222,6 +231,26 @@ def test_one_landing_fails(geometry):
     with pytest.raises(stick.DescriptionError, match=f"^{NAME}: pin A: covers 1 "):
         output.check_pin_access(with_pin(geometry, "A", (0.375, 1.535, 0.585, 1.825)))
     output.check_pin_access(with_pin(geometry, "A", (0.375, 1.535, 0.585, 2.245)))
+
+
+def move_x_bar(offset):
+    def change(data):
+        index = data["metal1"].index(("X", [(5, 0.90), (5, 2.88)], 0.23))
+        data["metal1"][index] = ("X", [((5, offset), 0.90), ((5, offset), 2.88)], 0.23)
+    return change
+
+
+# Column 5 sits 0.005 um right of the 1.92 um track, and a bar is snapped onto
+# a track that lies within an eighth of the 0.48 um pitch.
+def test_bar_near_track(rules):
+    geometry = build_cell(parsed(move_x_bar(0.05)), rules)
+    bars = [box for box, net in geometry.boxes["Metal1"] if net == "X" and abs(box[2] - box[0] - 0.23) < 1e-6]
+    assert bars and all(box[0] + box[2] == pytest.approx(2 * 1.92) for box in bars)
+
+
+def test_bar_off_track(rules):
+    with pytest.raises(stick.DescriptionError, match=f"^{NAME}: pin X: bar at x = 1.985 is 0.065 um"):
+        build_cell(parsed(move_x_bar(0.06)), rules)
 
 
 # ---- LEF against GDS --------------------------------------------------------

@@ -245,11 +245,12 @@ def _devices(geometry, rules):
                 geometry.add("GatPoly", x - half_gate, bottom - endcap,
                              x + half_gate, top + endcap, column.nets[row])
 
-    # diffusion contacts
+    # diffusion contacts, left out where a node joins two devices and nothing else
     for column in columns:
-        if column.kind == "diff" and _contacted(cell, column):
+        if column.kind == "diff":
             for row in ROWS:
-                _contact_column(geometry, rules, column, row)
+                if uses(cell, column.nets[row]) > 1:
+                    _contact_column(geometry, rules, column, row)
 
 
 def _contact_column(geometry, rules, column, row):
