@@ -123,7 +123,7 @@ def test_too_wide(rules, key, width, room):
     change = set_entry("widths", key, width)
     device = f"{key[0]}mos of column {key[2:]}"
     with pytest.raises(stick.DescriptionError,
-                       match=rf"^{NAME}: {device}: {width:.2f} um does not fit, "
+                       match=rf"^{NAME}: {device}: {width:g} um does not fit, "
                              rf"the template leaves {room:.2f} um"):
         build_cell(parsed(change), rules)
 
@@ -133,6 +133,16 @@ def test_widest_fits(rules, key, width):
     geometry = build_cell(parsed(set_entry("widths", key, width)), rules)
     assert geometry.bands[(key[0], int(key[2:]))][1] - geometry.bands[(key[0], int(key[2:]))][0] \
         == pytest.approx(width)
+
+
+# A finger needs Cnt.a + 2 Cnt.c = 0.30 um to hold a contact. The narrowest
+# that passes this check still holds one contact in its diffusions.
+def test_too_narrow(rules):
+    with pytest.raises(stick.DescriptionError,
+                       match=rf"^{NAME}: nmos of column 1: 0.295 um holds no contact"):
+        build_cell(parsed(set_entry("widths", "n:1", 0.295)), rules)
+    geometry = build_cell(parsed(set_entry("widths", "n:1", 0.30)), rules)
+    assert contacts_at(geometry, 2, 0.48, 0.78) == 1
 
 
 def contacts_at(geometry, column, low, high):

@@ -178,9 +178,9 @@ def _build(cell, rules):
         device = f"{row}mos of column {index}"
         room = limits[row][1] - limits[row][0]
         if value > room + 1e-9:
-            cell.fail(device, f"{value:.2f} um does not fit, the template leaves {room:.2f} um")
+            cell.fail(device, f"{value:g} um does not fit, the template leaves {room:.2f} um")
         if value < smallest - 1e-9:
-            cell.fail(device, f"{value:.2f} um holds no contact ({smallest:.2f} um at least)")
+            cell.fail(device, f"{value:g} um holds no contact ({smallest:.2f} um at least)")
         geometry.bands[(row, index)] = band(rules, row, value, cell.places[(row, index)])
 
     _template(geometry, rules, width, height)
