@@ -66,7 +66,6 @@ MALFORMED = {
     "column off grid": (route("Ab", [(7.33, 1.2), (7.33, 2.5)]), "metal1 route Ab", "off the grid"),
     "height off grid": (route("Ab", [(7, 1.203), (7, 2.5)]), "metal1 route Ab", "off the grid"),
     "unknown height":  (route("Ab", [(7, "t9"), (7, 2.5)]), "metal1 route Ab", "no known height"),
-    "diagonal":        (route("Ab", [(7, 1.2), (8, 2.5)]), "metal1 route Ab", "not horizontal"),
     "outside":         (route("Ab", [(7, 1.2), (12, 1.2)]), "metal1 route Ab", "outside the cell"),
     "no pins":         (lambda data: data.pop("pins"), "pins", "no pins"),
     "idle pin":        (add_pin, "pin C", "reaches no device"),
@@ -92,6 +91,8 @@ def test_missing_rule(tmp_path):
 
 # Heights are only known once the rule table is read, so these fail when drawn.
 DRAWN = {
+    "diagonal": (route("Ab", [(7, 1.2), (8, 2.5)]), "metal1 route Ab", "not horizontal"),
+    "diagonal by name": (route("Ab", [(7, "t3"), (8, 2.5)]), "metal1 route Ab", "not horizontal"),
     "above the cell": (route("Ab", [(7, 1.2), (7, 3.9)]), "metal1 route Ab", "outside the cell"),
     "poly on diffusion": (lambda data: data["poly"].append(("Ab", [(7, 1.0), (8, 1.0)])),
                           "poly route Ab", "crosses diffusion"),

@@ -272,9 +272,6 @@ def _route(cell, layer, item):
     if not isinstance(points, (list, tuple)) or len(points) < 2:
         cell.fail(label, "needs at least two points")
     points = [_point(cell, label, p) for p in points]
-    for a, b in zip(points, points[1:]):
-        if a[:2] != b[:2] and a[2] != b[2]:
-            cell.fail(label, f"segment {a} to {b} is not horizontal or vertical")
     if width is not None and (not isinstance(width, (int, float)) or not 0.1 <= width <= 1.0):
         cell.fail(label, f"width {width!r} is not a length between 0.1 and 1 um")
     return (net, points, width)
