@@ -19,7 +19,7 @@ The whole set-up is two commands, run from the repository's root with PDK_ROOT p
 
 The project needs the `signoff` command installed on the machine. `make test` runs `signoff run signoff/rosum.toml`, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending, which is the one list of what is not met. `make test` passes on OPEN, but a release is cut only with SIGNOFF PASS and an empty list. SIGNOFF FAIL makes `make test` fail, as a failing pytest test does.
 
-CI runs `bash .ci/run` in a fresh clone. Its latest run, on 2026-12-19 on a machine of 8 cores, took 26 s and ended SIGNOFF OPEN with drc, abutment, lvs, pex, lef, original, logic, lock and rebuilt passing for rosum_xor2tg_1, and routed, liberty and arcs open in signoff/pending. The script installs pytest (and make or patch where they are missing), stops with a message that names any missing tool or kit, and then runs `make test`.
+CI runs `bash .ci/run` in a fresh clone. Its latest run, on 2026-12-19 on a machine of 8 cores, took 29 s and ended SIGNOFF OPEN with drc, abutment, lvs, pex, lef, original, logic, lock and rebuilt passing for rosum_xor2tg_1, and routed, liberty and arcs open in signoff/pending. The script installs pytest (and make or patch where they are missing), stops with a message that names any missing tool or kit, and then runs `make test`.
 
 ## 4. Tools
 
