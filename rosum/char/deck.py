@@ -1,0 +1,105 @@
+# ----------------------------------------------------------------------------
+# deck.py   ngspice decks for one cell, corner and arc
+# ----------------------------------------------------------------------------
+
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+from .corners import SETTLED, SLEW_HIGH, SLEW_LOW
+
+MAX_STEPS = 100000
+START = 50e-12
+SUPPLY = "vvdd"
+
+
+@dataclass
+class Point:
+    input_rising: bool
+    output_rising: bool
+    slew: float                     # ns, 20 % to 80 %
+    load: float                     # pF
+    step: float                     # s, largest time step after the ramp
+    expected: float                 # s, expected output transition
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise OSError("PDK_ROOT is not set")
+    kit = Path(root) / "ihp-sg13g2"
+    if not kit.is_dir():
+        raise OSError(f"ihp-sg13g2 is not under PDK_ROOT ({root})")
+    return kit
+
+
+def spiceinit():
+    kit = pdk_root()
+    return "\n".join([
+        "set num_threads=1",
+        "set ngbehavior=hsa",
+        f"osdi '{kit}/libs.tech/ngspice/osdi/psp103.osdi'",
+        "",
+    ])
+
+
+def ramp(point, vdd):
+    """Straight ramp with a breakpoint at every tenth, so no step spans more than a tenth of it."""
+    length = point.slew * 1e-9 / (SLEW_HIGH - SLEW_LOW)
+    start, end = (0.0, vdd) if point.input_rising else (vdd, 0.0)
+    pairs = [(0.0, start)]
+    for k in range(11):
+        pairs.append((START + length * k / 10, start + (end - start) * k / 10))
+    return pairs, START + length
+
+
+def _number(value):
+    return f"{value:.6g}"
+
+
+def timing_deck(title, cell, ports, netlist, corner, pin, output, side, points):
+    kit = pdk_root()
+    vdd = corner.vdd
+    lines = [
+        f"* {title}",
+        f".lib {kit}/libs.tech/ngspice/models/cornerMOSlv.lib {corner.models}",
+        f".temp {_number(corner.temp)}",
+        f".include {netlist}",
+        "",
+        f"xdut {' '.join(port.lower() for port in ports)} {cell.name}",
+        f"{SUPPLY} vdd 0 {_number(vdd)}",
+        "vvss vss 0 0",
+    ]
+    for name in cell.inputs:
+        if name == pin:
+            continue
+        lines.append(f"v{name.lower()} {name.lower()} 0 {_number(vdd if side[name] else 0)}")
+    lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl(0 0 1n 0)")
+    lines.append(f"cload {output.lower()} 0 1f")
+    for other in cell.outputs:
+        if other != output:
+            lines.append(f"c{other.lower()} {other.lower()} 0 1f")
+
+    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8"]
+    vectors = f"v({pin.lower()}) v({output.lower()}) i({SUPPLY}) i(v{pin.lower()})"
+    for number, point in enumerate(points):
+        pairs, ramp_end = ramp(point, vdd)
+        wave = " ".join(f"{_number(time)} {_number(value)}" for time, value in pairs)
+        stop_time = ramp_end + 10 * point.expected + 1e-9
+        if point.output_rising:
+            settled = f"v({output.lower()}) > {_number(SETTLED * vdd)}"
+        else:
+            settled = f"v({output.lower()}) < {_number((1 - SETTLED) * vdd)}"
+        lines += [
+            "",
+            f"alter @v{pin.lower()}[pwl] = [ {wave} ]",
+            f"alter cload = {_number(point.load * 1e-12)}",
+            f"stop when time > {_number(ramp_end)} when {settled}",
+            f"stop after {MAX_STEPS}",
+            f"tran {_number(point.step)} {_number(stop_time)} 0 {_number(point.step)}",
+            f"wrdata point_{number:02d}.txt {vectors}",
+            "delete all",
+            "destroy all",
+        ]
+    lines += ["", "quit", ".endc", ".end", ""]
+    return "\n".join(lines)

@@ -1,0 +1,176 @@
+# ----------------------------------------------------------------------------
+# run.py   tasks, worker pool and slowest side states
+# ----------------------------------------------------------------------------
+
+import os
+import re
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .corners import DATASHEET, LOADS, SLEWS
+from .deck import SUPPLY, Point, spiceinit, timing_deck
+from .logic import CharError, state_text
+from .measure import MeasureError, measure_edge, read_wave
+
+PROBE_STEP = 1e-12
+PROBE_SPAN = 2e-9
+ERROR_LINE = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE | re.MULTILINE)
+
+
+@dataclass
+class Task:
+    name: str
+    kind: str                       # "probe" or "table"
+    cell: object
+    corner: object
+    netlist: Path
+    ports: list
+    pin: str
+    output: str
+    side: dict
+    points: list
+    folder: Path
+    edges: list = field(default_factory=list)
+    cpu: float = 0.0
+
+    @property
+    def where(self):
+        return f"{self.cell.name} {self.corner.name} {self.name}"
+
+
+# ---- one task ---------------------------------------------------------------
+
+def run_task(task):
+    if task.folder.exists():
+        shutil.rmtree(task.folder)
+    task.folder.mkdir(parents=True)
+    (task.folder / ".spiceinit").write_text(spiceinit())
+    deck = timing_deck(task.where, task.cell, task.ports, task.netlist, task.corner,
+                       task.pin, task.output, task.side, task.points)
+    (task.folder / "deck.sp").write_text(deck)
+
+    with open(task.folder / "ngspice.log", "w") as log:
+        try:
+            process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=task.folder,
+                                       stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        except FileNotFoundError:
+            raise CharError("ngspice is not installed") from None
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    task.cpu = usage.ru_utime + usage.ru_stime
+
+    text = (task.folder / "ngspice.log").read_text(errors="replace")
+    if process.returncode != 0:
+        raise CharError(f"{task.where}: ngspice exited {process.returncode} (see {task.folder}/ngspice.log)")
+    error = ERROR_LINE.search(text)
+    if error:
+        line = text[error.start():].splitlines()[0].strip()
+        raise CharError(f"{task.where}: ngspice: {line} (see {task.folder}/ngspice.log)")
+    task.edges = read_points(task)
+    return task
+
+
+def read_points(task):
+    vdd = task.corner.vdd
+    pin, output = task.pin.lower(), task.output.lower()
+    names = [f"v({pin})", f"v({output})", f"i({SUPPLY})", f"i(v{pin})"]
+    edges = []
+    for number, point in enumerate(task.points):
+        path = task.folder / f"point_{number:02d}.txt"
+        try:
+            wave = read_wave(path, names)
+            edges.append(measure_edge(wave, pin, output, SUPPLY, vdd, point.input_rising,
+                                      point.output_rising, point.load * 1e-12))
+        except MeasureError as error:
+            raise MeasureError(f"{task.where}, point {number}: {error}") from None
+    return edges
+
+
+def run_pool(tasks, jobs):
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(run_task, task) for task in tasks]
+        failures = []
+        for future in futures:
+            try:
+                future.result()
+            except CharError as error:
+                failures.append(str(error))
+    if failures:
+        raise CharError("\n".join(failures))
+
+
+# ---- probes -----------------------------------------------------------------
+# one run of each state and edge at the smallest and the largest load
+
+def probe_points(sense):
+    points = []
+    for load in (LOADS[0], LOADS[-1]):
+        for input_rising in (True, False):
+            output_rising = input_rising if sense == "positive_unate" else not input_rising
+            points.append(Point(input_rising, output_rising, DATASHEET[0], load, PROBE_STEP, PROBE_SPAN))
+    return points
+
+
+def probe_tasks(cell, corner, netlist, ports, folder):
+    tasks = []
+    for group in cell.groups:
+        for side in group.states:
+            name = f"probe_{group.pin}_{state_text(side) or 'all'}".replace("!", "n").replace("&", "_")
+            tasks.append(Task(name, "probe", cell, corner, netlist, ports, group.pin, group.output,
+                              side, probe_points(group.sense), folder / name))
+    return tasks
+
+
+def probe_edge(task, output_rising, largest):
+    for point, edge in zip(task.points, task.edges):
+        if point.output_rising == output_rising and (point.load == LOADS[-1]) == largest:
+            return edge
+    raise CharError(f"{task.where}: no probe of that edge")
+
+
+# ---- slowest state ----------------------------------------------------------
+
+def slowest(delays):
+    """Index of the largest delay; the first one wins a tie."""
+    if not delays:
+        raise CharError("no state to choose from")
+    best = 0
+    for index, delay in enumerate(delays):
+        if delay > delays[best]:
+            best = index
+    return best
+
+
+def choose_states(probes):
+    """Split into one entry per state where the slowest state differs between the loads.
+
+    probes: one dict per state, with "rise" and "fall" each giving (delay at the smallest
+    load, delay at the largest load). Returns a list of {"states": [...], "rise": i, "fall": i}.
+    """
+    choice = {}
+    for edge in ("rise", "fall"):
+        small = slowest([probe[edge][0] for probe in probes])
+        large = slowest([probe[edge][1] for probe in probes])
+        if small != large:
+            return [{"states": [index], "rise": index, "fall": index} for index in range(len(probes))]
+        choice[edge] = small
+    return [{"states": list(range(len(probes))), **choice}]
+
+
+# ---- tables -----------------------------------------------------------------
+
+def expected_transition(small, large, load):
+    share = (load - LOADS[0]) / (LOADS[-1] - LOADS[0])
+    return small + share * (large - small)
+
+
+def table_points(input_rising, output_rising, small, large, grid):
+    points = []
+    for slew in grid[0]:
+        for load in grid[1]:
+            expected = expected_transition(small, large, load)
+            points.append(Point(input_rising, output_rising, slew, load, expected / 10, expected))
+    return points
