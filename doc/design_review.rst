@@ -14,9 +14,10 @@ the specification and the plan at hand. Concrete cases were worked through it
 and its budgets were recomputed, and a finding was kept only where a failing
 case could be shown. Each finding names the test or run that must cover it.
 
-The library so far contains the rule table, the layout generator and
-rosum_xor2tg_1. None of the covering tests exists yet, so every finding below
-stays on the pending list until its test runs and passes.
+The library so far contains the rule table, the layout generator,
+rosum_xor2tg_1 and the characteriser. The covering runs of DR-3 and DR-5 exist
+and pass in CI. Every other finding stays on the pending list until its test
+runs and passes.
 
 2. Findings on the plan
 =======================
@@ -74,7 +75,8 @@ now carries it.
        with blocks placed but not routed (Sections 4.2 and 8).
      - Transient count and CPU seconds printed by the characteriser, and the
        CI time recorded for each release
-     - Not yet (the characteriser)
+     - Yes, for release 1 so far (the README records the counts of
+       rosum_xor2tg_1 and the CI time)
    * - DR-4
      - The ihp-sg13g2 platform of the OpenROAD flow scripts never adds
        ADDITIONAL_LIBS to its libraries, so no stage reads the rosum Liberty
@@ -99,7 +101,7 @@ now carries it.
        to the Liberty entries at the datasheet point (Section 4.3).
      - That test, with failing cases for a swapped pair, a wrong state, a
        missing path and a garbled Liberty
-     - Not yet (the Verilog views with specify blocks)
+     - Yes (tests/test_specify.py)
    * - DR-6
      - Sign-off does not re-simulate the OpenSTA delay and power of lpaa16. A
        load of 23.4 read as picofarads, or activity read at the wrong scope,
@@ -134,9 +136,10 @@ Nothing was simulated for them, so the delays and event rates in the failing
 cases are estimates. The plan was changed as the fix column says, in Sections
 2.2 and 4.2 of "rosum architecture".
 
-The covering tests do not exist yet. They need rosum_fa_1, rosum_ha_1,
-rosum_lcafa2_1 and the characteriser, none of which is built, so every case
-stays on the pending list. rosum_xor2tg_1 has a single output, so DR-8 cannot
+The covering tests do not exist yet. They need rosum_fa_1, rosum_ha_1 and
+rosum_lcafa2_1, none of which is built, so every case stays on the pending
+list. The characteriser stops on a cell with an input edge that switches no
+output or two outputs, so neither case can be booked wrongly in the meantime. rosum_xor2tg_1 has a single output, so DR-8 cannot
 arise in it.
 
 The cases are listed below.
@@ -183,7 +186,7 @@ The cases are listed below.
        (Section 4.2).
      - That comparison on rosum_lcafa2_1 over a fixed vector sequence, which
        must agree within 10 %
-     - Not yet (the characteriser)
+     - Not yet (rosum_lcafa2_1)
    * - DR-10
      - An input edge that switches SUM and COUT together is booked whole in
        the groups of both outputs. In rosum_lcafa2_1 with A = B = 0 and C
@@ -195,4 +198,4 @@ The cases are listed below.
        parts add up to the measured energy (Section 4.2).
      - The vector-sequence comparison of DR-9, with a sequence that contains
        an event switching both outputs
-     - Not yet (the characteriser)
+     - Not yet (rosum_lcafa2_1)

@@ -18,7 +18,7 @@ def main(argv=None):
                                      description="Characterise the extracted cells in ngspice.")
     parser.add_argument("cells", nargs="*", help="cell names (default: every cell of the library)")
     parser.add_argument("--corners", nargs="*", help="corner names (default: every corner)")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice processes at once")
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)), help="ngspice processes at once")
     parser.add_argument("--root", type=Path, default=Path.cwd(), help="project folder")
     args = parser.parse_args(argv)
 

@@ -5,7 +5,7 @@
 import argparse
 import os
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from . import libread
@@ -118,7 +118,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rosum.char.second",
                                      description="Compare the characteriser with the kit Liberty.")
     parser.add_argument("--root", type=Path, default=Path.cwd(), help="project folder")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     args = parser.parse_args(argv)
 
     kit = os.environ.get("PDK_ROOT", "")
@@ -136,6 +136,14 @@ def main(argv=None):
         print(f"  {row.label:32s} rise {row.rise * 1e3:6.1f} ps ({row.kit_rise * 1e3:6.1f})"
               f"  fall {row.fall * 1e3:6.1f} ps ({row.kit_fall * 1e3:6.1f})")
     problems = compare(rows)
+
+    # each arc, swapped or scaled by 2, must fail the same limits
+    for row in rows:
+        for fault, planted in (("rise and fall swapped", replace(row, rise=row.fall, fall=row.rise)),
+                               ("delays doubled", replace(row, rise=2 * row.rise, fall=2 * row.fall)),
+                               ("delays halved", replace(row, rise=row.rise / 2, fall=row.fall / 2))):
+            if not compare([planted]):
+                problems.append(f"{row.label}: with {fault} it would still pass")
     for problem in problems:
         print(f"FAIL {problem}")
     print("second simulation: " + ("FAIL" if problems else "PASS"))

@@ -38,17 +38,59 @@ The tools that the project needs are listed below.
 
 ## 5. Cells
 
-The cells built so far are listed below. Width and transistor count are printed by `python3 -m rosum.layout`, and the area is the figure rosum_xor2tg_1.area_um2 of `signoff run signoff/rosum.toml`, both from the run of 2026-12-19 that produced the committed LEF. Delay and switching energy follow with the characteriser.
+The cells built so far are listed below. Width and transistor count are printed by `python3 -m rosum.layout`, and the area is the figure rosum_xor2tg_1.area_um2 of `signoff run signoff/rosum.toml`, both from the run of 2026-12-19 that produced the committed LEF.
 
 | Cell | Function | Width (sites) | Width (um) | Area (um2) | Transistors |
 |---|---|---|---|---|---|
 | rosum_xor2tg_1 | X = A ^ B | 10 | 4.80 | 18.14 | 10 |
 
+The figures below are read from the committed Liberty files and, for sg13g2_xor2_1, from the kit's Liberty files of the same corners. The delay and output slew are the worst of all timing groups at the datasheet point (input slew 96.6 ps, load 23.4 fF). The energy is rise_power plus fall_power of one group at that point, given as the range over the groups, and each library books it by its own characteriser.
+
+| Cell | Corner | Worst delay (ps) | Worst slew (ps) | Energy (fJ) | Leakage (pW) | A, B capacitance (fF) |
+|---|---|---|---|---|---|---|
+| rosum_xor2tg_1 | typ_1p20V_25C | 204.8 | 222.7 | 9.0 to 22.4 | 227 | 3.4, 4.9 |
+| sg13g2_xor2_1 | typ_1p20V_25C | 241.8 | 219.6 | 8.2 to 15.6 | 185 | 5.7, 5.1 |
+| rosum_xor2tg_1 | slow_1p08V_125C | 309.5 | 344.1 | 7.5 to 18.5 | 1549 | 3.3, 4.7 |
+| sg13g2_xor2_1 | slow_1p08V_125C | 362.1 | 338.6 | 6.8 to 12.5 | 862 | 5.3, 4.8 |
+
 rosum_xor2tg_1 passes A through two inverters (An, Ab) and B through one (Bn). One transmission gate passes An while B is high and the other passes Ab while B is low, so every input pin reaches gates only and X is driven through one transmission gate from a static inverter. The transmission gates and the A and An inverters have the widths of sg13g2_inv_1 (NMOS 0.74 um, PMOS 1.12 um). The B inverter drives only the four gates of the pair and is 0.55 um and 0.84 um.
 
 The B inverter stands in a strip of its own with its supply at the left edge. The other eight transistors share one strip in the order An, TG1, X, TG2, Ab, An inverter, supply, A inverter, An. No supply strap lies between Bn and the transmission gates, so Bn reaches the PMOS gate of TG1 in poly over the channel and the NMOS gate of TG2 along the bottom lane, while B runs in poly from its own gate to the other two. An reaches TG1 along the top lane. The cell is 2 sites wider than sg13g2_xor2_1 (8 sites, 10 transistors) and 1 site wider than the first review asked, and its row in signoff/pending says what stands in the way.
 
-## 6. Repository
+## 6. Characterisation
+
+`make` runs `python3 -m rosum.char` after extraction. It reads build/extracted/CELL.spice, the netlist with RC parasitics that `signoff extract` writes, and characterises every cell of cells/library.toml at typ_1p20V_25C (mos_tt, 1.2 V, 25 C) and slow_1p08V_125C (mos_ss, 1.08 V, 125 C). It writes build/lib/rosum_CORNER.lib and build/verilog/rosum.v. The copies in lib/ and verilog/ are committed, and sign-off's rebuilt check holds them to the built files.
+
+Inputs are driven by a straight ramp. Delay is measured from 50 % to 50 % and slew from 20 % to 80 %, on the 7 by 7 grid of sg13g2_stdcell (input slew 18.6 ps to 2.5074 ns, load 1 fF to 300 fF). Each input, output and timing sense makes one timing group, whose `when` covers exactly the side-input states that give that sense. Every side state is first run at the datasheet slew at 1 fF and at 300 fF, for both edges. The state with the largest delay at both loads gives the group's table for that edge. Where the smallest and largest loads pick different states, the group is split into one group for each state.
+
+These probe runs also give the leakage of every input state, from the supply current before the edge, and each input's capacitance, as the charge that the input source delivers at 1 fF divided by the swing, averaged over the states. The internal energy of an edge is the supply energy less the leakage over the run, less C VDD^2 of the load when the output rises.
+
+One ngspice process sweeps the 49 points of one group and one output edge. The input ramp has a breakpoint at every tenth of its length, and the largest time step is a tenth of the output transition expected at that load, interpolated from the probes. A run stops once the ramp is over and the output has passed 99 % of its swing, or after 100,000 steps. A run that ends short of 99 % fails, as does any ngspice error, a missing or garbled waveform file or a netlist that lacks the cell. Each process runs with one thread, in its own folder under build/char/, and a pool runs as many processes as there are cores.
+
+The characteriser stops on a cell in which an input edge switches no output, or switches two outputs at once. Input-pin energy for the first kind and the split of energy for the second are not written yet (DR-9 and DR-10 in signoff/pending). rosum_xor2tg_1 has neither.
+
+The run counts are listed below, as printed by `python3 -m rosum.char` in the CI run named in Section 3.
+
+| Corner | Timing groups | Tasks | Transients | CPU seconds |
+|---|---|---|---|---|
+| typ_1p20V_25C | 4 | 12 | 408 | TYPCPU |
+| slow_1p08V_125C | 4 | 12 | 408 | SLOWCPU |
+
+verilog/rosum.v holds one module for each cell, with continuous assignments from cells/library.toml and a specify block. Each `when` becomes a conditional path whose (rise, fall) delays are the typical Liberty's cell_rise and cell_fall at the datasheet point. tests/test_specify.py holds every path to its entries and fails on a swapped pair, a wrong state, a missing path or a garbled Liberty.
+
+`make test` also runs `python3 -m rosum.char.second`. It runs the characteriser at the datasheet point on sg13g2_inv_1 and sg13g2_xor2_1 as extracted by `signoff extract`, and compares each delay with the kit's typical Liberty. A delay must lie within 15 % of the kit's, and each group's rise over fall ratio within 10 % of the kit's. The ratio limit is there because the kit's rise and fall of sg13g2_inv_1 differ by only 8 %, so a swapped edge would pass the delay limit alone. The results of the run of 2026-12-19 are listed below.
+
+| Kit cell and arc | Rise (ps) | Kit rise (ps) | Fall (ps) | Kit fall (ps) |
+|---|---|---|---|---|
+| sg13g2_inv_1 A to Y | 115.5 | 127.4 | 103.0 | 117.8 |
+| sg13g2_xor2_1 A to X when !B | 232.7 | 241.8 | 169.0 | 179.1 |
+| sg13g2_xor2_1 A to X when B | 209.1 | 223.8 | 160.8 | 176.4 |
+| sg13g2_xor2_1 B to X when !A | 231.5 | 236.8 | 167.8 | 174.5 |
+| sg13g2_xor2_1 B to X when A | 203.4 | 215.3 | 159.2 | 176.1 |
+
+Every delay is 2 to 13 % below the kit's. The kit's input waveform and extraction are not known here, so the cause of that offset was not looked into. With rise and fall swapped, sg13g2_inv_1's ratio moves 17.5 % from the kit's and sg13g2_xor2_1's 36 % or more, and a factor of 2 moves every delay by 50 % or more. The command checks this on every run: it also compares each measured arc with rise and fall swapped, doubled and halved, and fails if any such copy would pass.
+
+## 7. Repository
 
 The folders of the repository are listed below.
 
@@ -56,8 +98,10 @@ The folders of the repository are listed below.
 |---|---|
 | tech/ | the rule table |
 | cells/ | library.toml, the layout description and the schematic of each cell |
-| rosum/ | the Python package (generator, LEF writer, characteriser, views, metrics) |
+| rosum/ | the Python package (generator, LEF writer, characteriser and view writers) |
 | lef/ | committed LEF views, copies of the built ones |
+| lib/ | committed Liberty files, copies of the built ones |
+| verilog/ | the committed Verilog model with specify delays, a copy of the built one |
 | signoff/ | sign-off configuration, the locked limits and pending |
 | tests/ | pytest tests, cases/ (inputs written here), fixtures/ (files from elsewhere), faults/ |
 | doc/ | design review, datasheet and paper comparison |
