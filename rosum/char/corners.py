@@ -39,12 +39,17 @@ def load_corners(path, names=None):
         data = tomllib.loads(path.read_text())
     except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
         raise CharError(f"{path}: cannot be read: {error}") from None
+    entries = data.get("corner", [])
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise CharError(f"{path}: corners must be [[corner]] tables")
     corners = {}
-    for entry in data.get("corner", []):
+    for entry in entries:
         try:
             corner = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
         except (KeyError, TypeError, ValueError) as error:
             raise CharError(f"{path}: corner entry {entry!r} is incomplete: {error}") from None
+        if corner.name in corners:
+            raise CharError(f"{path}: corner {corner.name} is given twice")
         corners[corner.name] = corner
     if not corners:
         raise CharError(f"{path}: no [[corner]] entries")

@@ -35,7 +35,7 @@ class Group:
 TOKEN = re.compile(r'''
     (?P<space>[ \t\r]+|\\\n|\\$) |
     (?P<newline>\n) |
-    (?P<comment>/\*.*?\*/) |
+    (?P<comment>/\*(?:.*?\*/|.*)) |
     (?P<string>"(?:[^"\\\n]|\\.)*") |
     (?P<punct>[(){}:;,]) |
     (?P<word>[^\s(){}:;,"]+)

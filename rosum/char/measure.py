@@ -64,11 +64,9 @@ def crossing(times, values, level, rising):
     raise MeasureError(f"starts past {level:.4g} V, so it never crosses it")
 
 
-def integral(times, values, end=None):
+def integral(times, values):
     total = 0.0
     for k in range(1, len(times)):
-        if end is not None and times[k] > end:
-            break
         total += 0.5 * (values[k] + values[k - 1]) * (times[k] - times[k - 1])
     return total
 
@@ -109,8 +107,9 @@ def measure_edge(wave, pin, output, supply, vdd, input_rising, output_rising, lo
     current = [-value for value in wave[f"i({supply})"]]
     leakage = current[0]
     energy = vdd * integral(times, current) - vdd * leakage * (times[-1] - times[0])
+    # the run stops near 99 % of the swing, so the load has taken C VDD dV from the supply, not C VDD^2
     if output_rising:
-        energy -= load * vdd * vdd
+        energy -= load * vdd * (vout[-1] - vout[0])
     charge = -integral(times, wave[f"i(v{pin})"])
 
     transition = high - low if output_rising else low - high

@@ -32,6 +32,8 @@ def subckt_ports(path, cell):
         if keyword == ".subckt":
             if len(words) < 2:
                 raise CharError(f"{path}: card {number}: .subckt without a name")
+            if inside:
+                raise CharError(f"{path}: subcircuit {cell} has no .ends")
             if words[1] == cell:
                 if ports is not None:
                     raise CharError(f"{path}: subcircuit {cell} is defined twice")

@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .corners import DATASHEET, LOADS, SLEWS
+from .corners import DATASHEET, LOADS
 from .deck import SUPPLY, Point, spiceinit, timing_deck
 from .logic import CharError, state_text
 from .measure import MeasureError, measure_edge, read_wave

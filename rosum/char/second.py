@@ -11,7 +11,7 @@ from pathlib import Path
 from . import libread
 from .characterise import characterise
 from .corners import DATASHEET, load_corners
-from .logic import CharError, cell_logic
+from .logic import CharError, cell_logic, when_text
 
 KIT_CELLS = {
     "sg13g2_inv_1": (["A"], {"Y": "!A"}, "A Y VDD VSS"),
@@ -38,8 +38,7 @@ class Row:
 
     @property
     def label(self):
-        when = "&".join(f"{'' if value else '!'}{name}" for state in self.states
-                        for name, value in state.items())
+        when = when_text(self.states)
         return f"{self.cell} {self.pin}->{self.output}" + (f" when {when}" if when else "")
 
 

@@ -48,9 +48,9 @@ The figures below are read from the committed Liberty files and, for sg13g2_xor2
 
 | Cell | Corner | Worst delay (ps) | Worst slew (ps) | Energy (fJ) | Leakage (pW) | A, B capacitance (fF) |
 |---|---|---|---|---|---|---|
-| rosum_xor2tg_1 | typ_1p20V_25C | 204.8 | 222.7 | 9.0 to 22.4 | 227 | 3.4, 4.9 |
+| rosum_xor2tg_1 | typ_1p20V_25C | 204.8 | 222.7 | 9.3 to 22.7 | 227 | 3.4, 4.9 |
 | sg13g2_xor2_1 | typ_1p20V_25C | 241.8 | 219.6 | 8.2 to 15.6 | 185 | 5.7, 5.1 |
-| rosum_xor2tg_1 | slow_1p08V_125C | 309.5 | 344.1 | 7.5 to 18.5 | 1549 | 3.3, 4.7 |
+| rosum_xor2tg_1 | slow_1p08V_125C | 309.5 | 344.1 | 7.7 to 18.7 | 1549 | 3.3, 4.7 |
 | sg13g2_xor2_1 | slow_1p08V_125C | 362.1 | 338.6 | 6.8 to 12.5 | 862 | 5.3, 4.8 |
 
 rosum_xor2tg_1 passes A through two inverters (An, Ab) and B through one (Bn). One transmission gate passes An while B is high and the other passes Ab while B is low, so every input pin reaches gates only and X is driven through one transmission gate from a static inverter. The transmission gates and the A and An inverters have the widths of sg13g2_inv_1 (NMOS 0.74 um, PMOS 1.12 um). The B inverter drives only the four gates of the pair and is 0.55 um and 0.84 um.
@@ -63,9 +63,9 @@ The B inverter stands in a strip of its own with its supply at the left edge. Th
 
 Inputs are driven by a straight ramp. Delay is measured from 50 % to 50 % and slew from 20 % to 80 %, on the 7 by 7 grid of sg13g2_stdcell (input slew 18.6 ps to 2.5074 ns, load 1 fF to 300 fF). Each input, output and timing sense makes one timing group, whose `when` covers exactly the side-input states that give that sense. Every side state is first run at the datasheet slew at 1 fF and at 300 fF, for both edges. The state with the largest delay at both loads gives the group's table for that edge. Where the smallest and largest loads pick different states, the group is split into one group for each state.
 
-These probe runs also give the leakage of every input state, from the supply current before the edge, and each input's capacitance, as the charge that the input source delivers at 1 fF divided by the swing, averaged over the states. The internal energy of an edge is the supply energy less the leakage over the run, less C VDD^2 of the load when the output rises.
+These probe runs also give the leakage of every input state, from the supply current before the edge, and each input's capacitance, as the charge that the input source delivers at 1 fF divided by the swing, averaged over the states. The internal energy of an edge is the supply energy less the leakage over the run, less the energy that the supply gave the load when the output rises (C VDD times the output's swing in the run).
 
-One ngspice process sweeps the 49 points of one group and one output edge. The input ramp has a breakpoint at every tenth of its length, and the largest time step is a tenth of the output transition expected at that load, interpolated from the probes. A run stops once the ramp is over and the output has passed 99 % of its swing, or after 100,000 steps. A run that ends short of 99 % fails, as does any ngspice error, a missing or garbled waveform file or a netlist that lacks the cell. Each process runs with one thread, in its own folder under build/char/, and a pool runs as many processes as there are cores.
+One ngspice process sweeps the 49 points of one group and one output edge. The input ramp has a breakpoint at every tenth of its length, and the largest time step is a tenth of the output transition expected at that load, interpolated from the probes. A run stops once the ramp is over and the output has passed 99 % of its swing, or after 100,000 steps. Energy drawn after the stop is not counted. A run that ends short of 99 % fails, as does any ngspice error, a missing or garbled waveform file or a netlist that lacks the cell. Each process runs with one thread, in its own folder under build/char/, and a pool runs as many processes as there are cores.
 
 The characteriser stops on a cell in which an input edge switches no output, or switches two outputs at once. Input-pin energy for the first kind and the split of energy for the second are not written yet (DR-9 and DR-10 in signoff/pending). rosum_xor2tg_1 has neither.
 
