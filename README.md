@@ -19,7 +19,7 @@ The whole set-up is two commands, run from the repository's root with PDK_ROOT p
 
 The project needs the `signoff` command installed on the machine. `make test` runs `signoff run signoff/rosum.toml`, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending, which is the one list of what is not met. `make test` passes on OPEN, but a release is cut only with SIGNOFF PASS and an empty list. SIGNOFF FAIL makes `make test` fail, as a failing pytest test does.
 
-CI runs `bash .ci/run` in a fresh clone. Its latest run, on 2026-12-19 on a machine of 8 cores, took 29 s and ended SIGNOFF OPEN with drc, abutment, lvs, pex, lef, original, logic, lock and rebuilt passing for rosum_xor2tg_1, and routed, liberty and arcs open in signoff/pending. The script installs pytest (and make or patch where they are missing), stops with a message that names any missing tool or kit, and then runs `make test`.
+CI runs `bash .ci/run` in a fresh clone. Its latest run, on 2026-12-19 on a machine of 8 cores, took 1 min 0 s and ended SIGNOFF OPEN with drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, lock and rebuilt passing for rosum_xor2tg_1 at both corners, and routed open in signoff/pending. The script installs pytest (and make or patch where they are missing), stops with a message that names any missing tool or kit, and then runs `make test`.
 
 ## 4. Tools
 
@@ -73,8 +73,8 @@ The run counts are listed below, as printed by `python3 -m rosum.char` in the CI
 
 | Corner | Timing groups | Tasks | Transients | CPU seconds |
 |---|---|---|---|---|
-| typ_1p20V_25C | 4 | 12 | 408 | TYPCPU |
-| slow_1p08V_125C | 4 | 12 | 408 | SLOWCPU |
+| typ_1p20V_25C | 4 | 12 | 408 | 44.0 |
+| slow_1p08V_125C | 4 | 12 | 408 | 48.1 |
 
 verilog/rosum.v holds one module for each cell, with continuous assignments from cells/library.toml and a specify block. Each `when` becomes a conditional path whose (rise, fall) delays are the typical Liberty's cell_rise and cell_fall at the datasheet point. tests/test_specify.py holds every path to its entries and fails on a swapped pair, a wrong state, a missing path or a garbled Liberty.
 
