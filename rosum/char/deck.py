@@ -37,7 +37,6 @@ def spiceinit():
     kit = pdk_root()
     return "\n".join([
         "set num_threads=1",
-        "set ngbehavior=hsa",
         f"osdi '{kit}/libs.tech/ngspice/osdi/psp103.osdi'",
         "",
     ])
