@@ -5,15 +5,37 @@
 PYTHON ?= python3
 CONFIG := signoff/rosum.toml
 KIT_CELLS := sg13g2_inv_1 sg13g2_xor2_1
+BLOCK     := build/blocks/allcells
+FLOW_LOG  := $(BLOCK)/flow.txt
 
-.PHONY: all kit test clean
+.PHONY: all cells block kit test clean
 
 # ---- views ------------------------------------------------------------------
 
-all:
+all: cells block
+
+cells:
 	$(PYTHON) -m rosum.layout
 	signoff extract $(CONFIG)
 	$(PYTHON) -m rosum.char
+
+# ---- routed block -----------------------------------------------------------
+# The block is rebuilt from scratch, because the flow does not track changes
+# in the cells' LEF, GDS or Liberty.
+
+block: cells
+	$(PYTHON) -m rosum.blocks --check blocks/allcells/allcells.v
+	rm -rf $(BLOCK)
+	mkdir -p $(BLOCK)
+	start=$$(date +%s); \
+	$(MAKE) -C $(BLOCK) -f $(FLOW_HOME)/Makefile \
+	    DESIGN_CONFIG=$(CURDIR)/blocks/allcells/config.mk \
+	    ROSUM_ROOT=$(CURDIR) ROSUM_CELLS="$$($(PYTHON) -m rosum.blocks)" \
+	    NUM_CORES=$$(nproc) > $(FLOW_LOG) 2>&1 \
+	    || { tail -n 40 $(FLOW_LOG); echo "allcells: the flow failed (see $(FLOW_LOG))"; exit 1; }; \
+	echo "allcells: flow took $$(( $$(date +%s) - start )) s"
+	sed -n '/Cell type report/,/Total/p' $(BLOCK)/logs/ihp-sg13g2/allcells/base/6_report.log
+	grep "Design area" $(BLOCK)/logs/ihp-sg13g2/allcells/base/6_report.log
 
 # kit cells for the second simulation of the characteriser
 kit:

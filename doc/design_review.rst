@@ -15,9 +15,10 @@ and its budgets were recomputed, and a finding was kept only where a failing
 case could be shown. Each finding names the test or run that must cover it.
 
 The library so far contains the rule table, the layout generator,
-rosum_xor2tg_1 and the characteriser. The covering runs of DR-3 and DR-5 exist
-and pass in CI. Every other finding stays on the pending list until its test
-runs and passes.
+rosum_xor2tg_1, the characteriser and the routed block allcells. The covering
+runs of DR-3 and DR-5 exist and pass in CI, and so does the allcells half of
+DR-4. Every other finding stays on the pending list until its test runs and
+passes.
 
 2. Findings on the plan
 =======================
@@ -91,7 +92,8 @@ now carries it.
      - The routed check of sign-off on allcells, which needs every rosum cell
        in the final netlist, and a test that finds no rosum cell in the placed
        lpaa16_ref or in the high part of lpaa16
-     - Not yet (the allcells block and the lpaa16 study)
+     - Partly. The routed check passes on allcells with every rosum cell in
+       the final netlist. The lpaa16 test comes with the study.
    * - DR-5
      - Sign-off holds a specify delay only inside its Liberty table's range. A
        copy of a kit cell with every rise and fall swapped in its specify block

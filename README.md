@@ -13,7 +13,7 @@ The whole set-up is two commands, run from the repository's root with PDK_ROOT p
     make
     make test
 
-`make` generates the GDS and LEF of every cell in build/ and writes the extracted netlists. `make test` rebuilds these, runs the pytest tests and the whole sign-off, and prints signoff/pending. `make clean` removes build/.
+`make` generates the GDS and LEF of every cell in build/, writes the extracted netlists, characterises the cells and places and routes the allcells block. FLOW_HOME must point at the OpenROAD flow scripts. `make test` rebuilds these, runs the pytest tests, the second simulation of the characteriser and the whole sign-off, and prints signoff/pending. `make clean` removes build/.
 
 ## 3. Sign-off
 
@@ -34,6 +34,7 @@ The tools that the project needs are listed below.
 | Netgen | LVS |
 | ngspice | characterisation, benches and the logic check |
 | IHP SG13G2 kit under PDK_ROOT | rules, device models and sg13g2_stdcell |
+| OpenROAD flow scripts under FLOW_HOME, with OpenROAD and Yosys | the routed block |
 | signoff | extraction and sign-off |
 
 ## 5. Cells
@@ -90,7 +91,36 @@ verilog/rosum.v holds one module for each cell, with continuous assignments from
 
 Every delay is 2 to 13 % below the kit's. The kit's input waveform and extraction are not known here, so the cause of that offset was not looked into. With rise and fall swapped, sg13g2_inv_1's ratio moves 17.5 % from the kit's and sg13g2_xor2_1's 36 % or more, and a factor of 2 moves every delay by 50 % or more. The command checks this on every run: it also compares each measured arc with rise and fall swapped, doubled and halved, and fails if any such copy would pass.
 
-## 7. Repository
+## 7. Routed block
+
+blocks/allcells instantiates every cell of cells/library.toml between sg13g2_dfrbp_1 registers, with a clock port and an active-low reset. `make` first runs `python3 -m rosum.blocks --check blocks/allcells/allcells.v`, which stops the build with a message that names any library cell without an instance. It then runs the OpenROAD flow scripts from $FLOW_HOME with the platform ihp-sg13g2 in build/blocks/allcells, from scratch on every build, because the flow does not notice a changed cell view. Sign-off's routed check runs the kit's DRC and LVS on the block's 6_final.gds and checks that it uses every row cell as now drawn.
+
+The settings that differ from the platform's are listed below.
+
+| Setting | Value |
+|---|---|
+| ADDITIONAL_LEFS, ADDITIONAL_GDS | build/lef/CELL.lef and build/gds/CELL.gds of every rosum cell |
+| ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS | build/lib/rosum_typ_1p20V_25C.lib and build/lib/rosum_slow_1p08V_125C.lib |
+| DONT_USE_CELLS | every rosum cell, added to the platform's list |
+| FILL_CELLS | sg13g2_fill_1 and sg13g2_fill_2 |
+| MAKE_TRACKS | 0.48 um in x and 0.42 um in y on Metal1 to Metal5 |
+| DIE_AREA, CORE_AREA | 150 by 150 um, with the core from (20.16, 22.68) to (129.6, 128.52) um |
+
+The platform never reads ADDITIONAL_LIBS, so the Liberty is given by corner. DONT_USE_CELLS keeps ABC and the resizer from adding or swapping rosum cells, while the explicit instances stay. Decap cells break rule M1.b, so the rows are filled with fill cells alone.
+
+The cells of the final block are listed below, as the flow's final report gave them in the `make` run of 2026-12-19 on 8 cores, whose flow took 95 s.
+
+| Cells | Count | Area (um2) |
+|---|---|---|
+| rosum_xor2tg_1 | 1 | 18.14 |
+| sg13g2_dfrbp_1 | 3 | 157.85 |
+| clock buffers and inverter | 4 | 48.99 |
+| timing repair buffers | 4 | 29.03 |
+| fill cells | 3125 | 11,329.11 |
+
+The design area without fill is 254 um2, 2 % of the core. The core is kept near 100 um on a side so that the platform's power ring fits. Sign-off notes that the block's timing, antennas and metal density are not checked in routed, and the project does not check them either.
+
+## 8. Repository
 
 The folders of the repository are listed below.
 
@@ -99,6 +129,7 @@ The folders of the repository are listed below.
 | tech/ | the rule table |
 | cells/ | library.toml, the layout description and the schematic of each cell |
 | rosum/ | the Python package (generator, LEF writer, characteriser and view writers) |
+| blocks/ | the allcells block: RTL, constraints, flow settings and routing tracks |
 | lef/ | committed LEF views, copies of the built ones |
 | lib/ | committed Liberty files, copies of the built ones |
 | verilog/ | the committed Verilog model with specify delays, a copy of the built one |
