@@ -19,7 +19,7 @@ The whole set-up is two commands, run from the repository's root with PDK_ROOT p
 
 The project needs the `signoff` command installed on the machine. `make test` runs `signoff run signoff/rosum.toml`, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending, which is the one list of what is not met. `make test` passes on OPEN, but a release is cut only with SIGNOFF PASS and an empty list. SIGNOFF FAIL makes `make test` fail, as a failing pytest test does.
 
-CI runs `bash .ci/run` in a fresh clone. Its latest run, on 2026-12-19 on a machine of 8 cores, took 1 min 0 s and ended SIGNOFF OPEN with drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, lock and rebuilt passing for rosum_xor2tg_1 at both corners, and routed open in signoff/pending. The script installs pytest (and make or patch where they are missing), stops with a message that names any missing tool or kit, and then runs `make test`.
+CI runs `bash .ci/run` in a fresh clone. Its latest run, on 2026-12-19 on a machine of 8 cores, took 2 min 58 s, of which the allcells flow took 94 s. It ended SIGNOFF PASS, with lock, drc, abutment, lvs, pex, lef, original, routed, logic, liberty, arcs and rebuilt passing for rosum_xor2tg_1 at both corners, and spec, goals and faults not applicable because no bench, goal or fault is written yet. signoff/pending still lists every cell, bench, fault and study that is not built, so no release is cut. The script installs pytest (and make or patch where they are missing), stops with a message that names any missing tool or kit, and then runs `make test`.
 
 ## 4. Tools
 
