@@ -4,7 +4,7 @@
 
 PYTHON ?= python3
 CONFIG := signoff/rosum.toml
-KIT_CELLS := sg13g2_inv_1 sg13g2_xor2_1
+KIT_CELLS := sg13g2_inv_1 sg13g2_xor2_1 sg13g2_and2_1
 BLOCK     := build/blocks/allcells
 FLOW_LOG  := $(BLOCK)/flow.txt
 
@@ -37,7 +37,7 @@ block: cells
 	sed -n '/Cell type report/,/Total/p' $(BLOCK)/logs/ihp-sg13g2/allcells/base/6_report.log
 	grep "Design area" $(BLOCK)/logs/ihp-sg13g2/allcells/base/6_report.log
 
-# kit cells for the second simulation of the characteriser
+# kit cells for the second simulation and the run tests of the characteriser
 kit:
 	for cell in $(KIT_CELLS); do signoff extract $(CONFIG) $$cell || exit 1; done
 

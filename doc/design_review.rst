@@ -140,8 +140,10 @@ cases are estimates. The plan was changed as the fix column says, in Sections
 
 The covering tests do not exist yet. They need rosum_fa_1, rosum_ha_1 and
 rosum_lcafa2_1, none of which is built, so every case stays on the pending
-list. The characteriser stops on a cell with an input edge that switches no
-output or two outputs, so neither case can be booked wrongly in the meantime. rosum_xor2tg_1 has a single output, so DR-8 cannot
+list. The characteriser already writes input-pin energy for edges that switch
+no output and splits the energy of an edge that switches two outputs, and a
+test runs both on kit cells, but the vector-sequence comparison that covers
+DR-9 and DR-10 needs rosum_lcafa2_1. rosum_xor2tg_1 has a single output, so DR-8 cannot
 arise in it.
 
 The cases are listed below.

@@ -12,7 +12,7 @@ from rosum.char.corners import load_corners
 from rosum.char.libread import LibertyError
 from rosum.char.logic import (CharError, Expression, cell_logic, load_library, verilog_condition,
                               when_text)
-from rosum.char.measure import MeasureError, crossing, measure_edge, read_wave
+from rosum.char.measure import MeasureError, crossing, measure_edge, measure_silent, read_wave
 from rosum.char.netlist import check_ports, subckt_ports
 from rosum.char.run import choose_states, slowest
 from rosum.char.second import DELAY_LIMIT, RATIO_LIMIT, Row, compare, kit_delays
@@ -166,6 +166,41 @@ def test_edge_energy_partial_swing():
     edge = measure(edge_wave(True, True, swing=swing), True, True)
     internal = VDD * CURRENT * 200 * PS - LOAD * VDD * swing * VDD
     assert edge.energy == close(internal)
+
+
+# A second output y switches on the same edge, rising with 5 fF: its C * VDD^2 of
+# 7.2 fJ comes off too, and the 24 - 14.4 - 7.2 = 2.4 fJ left is booked half on each.
+def test_edge_shared_with_another_output():
+    wave = edge_wave(True, True)
+    wave["v(y)"] = list(wave["v(x)"])
+    edge = measure_edge(wave, "a", "x", "vvdd", VDD, True, True, LOAD, [("y", 5e-15, True)])
+    assert edge.energy == close((24e-15 - 14.4e-15 - 7.2e-15) / 2)
+
+
+def test_edge_shared_output_cut_short():
+    wave = edge_wave(True, True)
+    wave["v(y)"] = [0.0] * (len(wave["time"]) - 1) + [0.5 * VDD]
+    with pytest.raises(MeasureError, match="^y ends at 0.6 V, short of 1.188 V"):
+        measure_edge(wave, "a", "x", "vvdd", VDD, True, True, LOAD, [("y", 5e-15, True)])
+
+
+def test_silent_edge():
+    wave = edge_wave(True, True)
+    wave["v(x)"] = [0.0] * len(wave["time"])
+    edge = measure_silent(wave, "a", ["x"], "vvdd", VDD, True)
+    assert (edge.delay, edge.transition) == (None, None)
+    assert edge.energy == close(24e-15)
+
+
+@pytest.mark.parametrize("final", [0.1 * VDD + 1e-6, 0.1 * VDD - 1e-6])
+def test_silent_edge_output_moves(final):
+    wave = edge_wave(True, True)
+    wave["v(x)"] = [0.0] * (len(wave["time"]) - 1) + [final]
+    if final > 0.1 * VDD:
+        with pytest.raises(MeasureError, match="should switch no output"):
+            measure_silent(wave, "a", ["x"], "vvdd", VDD, True)
+    else:
+        measure_silent(wave, "a", ["x"], "vvdd", VDD, True)
 
 
 @pytest.mark.parametrize("input_rising, output_rising", EDGES, ids=EDGE_IDS)
@@ -463,13 +498,17 @@ def test_xor3_groups():
 
 
 def test_edge_switches_nothing():
-    with pytest.raises(CharError, match="^rosum_case_1: A with !B switches no output"):
-        groups_of("A & B")
+    cell = cell_logic("rosum_case_1", ["A", "B"], {"X": "A & B"}, ["A", "B", "X", "VDD", "VSS"])
+    assert cell.silent == [("A", {"B": 0}), ("B", {"A": 0})]
+    assert [(group.pin, group.states) for group in cell.groups] == [("A", [{"B": 1}]), ("B", [{"A": 1}])]
 
 
 def test_edge_switches_two_outputs():
-    with pytest.raises(CharError, match="^rosum_case_2: A with no side input switches X and Y together"):
-        cell_logic("rosum_case_2", ["A"], {"X": "A", "Y": "!A"}, ["A", "X", "Y", "VDD", "VSS"])
+    cell = cell_logic("rosum_case_2", ["A"], {"X": "A", "Y": "!A"}, ["A", "X", "Y", "VDD", "VSS"])
+    assert [(group.output, group.sense) for group in cell.groups] == \
+        [("X", "positive_unate"), ("Y", "negative_unate")]
+    assert cell.switching("A", {}) == [("X", "positive_unate"), ("Y", "negative_unate")]
+    assert cell.silent == []
 
 
 ONE = [{"B": 0}]

@@ -4,10 +4,10 @@
 
 from dataclasses import dataclass, field
 
-from .corners import LOADS, SLEWS
+from .corners import DATASHEET, LOADS, SLEWS
 from .logic import CharError
 from .netlist import check_ports, subckt_ports
-from .run import (Task, choose_states, probe_edge, probe_tasks, run_pool, table_points)
+from .run import (Task, choose_states, probe_edge, probe_tasks, run_pool, silent_tasks, table_points)
 
 
 @dataclass
@@ -25,6 +25,7 @@ class Result:
     cell: object
     corner: object
     arcs: list = field(default_factory=list)
+    silent: list = field(default_factory=list)           # {"pin", "state", "rise", "fall"}, pJ by slew
     leakage: dict = field(default_factory=dict)          # input state tuple -> pW
     capacitance: dict = field(default_factory=dict)      # pin -> {"rise", "fall"}, pF
     tasks: int = 0
@@ -51,8 +52,9 @@ def characterise(cells, corners, netlists, folder, jobs, grid=(SLEWS, LOADS)):
         for corner in corners:
             key = (cell.name, corner.name)
             results[key] = Result(cell, corner)
-            probes[key] = (ports, probe_tasks(cell, corner, netlists[cell.name].resolve(), ports,
-                                              folder / corner.name / cell.name))
+            netlist = netlists[cell.name].resolve()
+            probes[key] = (ports, probe_tasks(cell, corner, netlist, ports, folder / corner.name / cell.name)
+                           + silent_tasks(cell, corner, netlist, ports, folder / corner.name / cell.name, grid[0]))
     run_pool([task for _, tasks in probes.values() for task in tasks], jobs)
 
     # ---- slowest states and table tasks
@@ -61,8 +63,10 @@ def characterise(cells, corners, netlists, folder, jobs, grid=(SLEWS, LOADS)):
         result = results[key]
         cell, corner = result.cell, result.corner
         _probe_figures(result, tasks)
+        _silent_figures(result, [task for task in tasks if task.kind == "silent"], grid[0])
         for group in cell.groups:
-            runs = [next(task for task in tasks if task.pin == group.pin and task.side == side)
+            runs = [next(task for task in tasks if task.kind == "probe" and task.pin == group.pin
+                         and task.output == group.output and task.side == side)
                     for side in group.states]
             delays = [{edge: (probe_edge(run, edge == "rise", False).delay,
                               probe_edge(run, edge == "rise", True).delay)
@@ -80,7 +84,7 @@ def characterise(cells, corners, netlists, folder, jobs, grid=(SLEWS, LOADS)):
                     name = f"table_{run.name.removeprefix('probe_')}_{edge}"
                     task = Task(name, "table", cell, corner, run.netlist, ports, group.pin, group.output,
                                 run.side, table_points(input_rising, output_rising, small, large, grid),
-                                folder / corner.name / cell.name / name)
+                                folder / corner.name / cell.name / name, run.others)
                     tables.append((arc, edge, task))
                     arc.state[edge] = run.side
     run_pool([task for _, _, task in tables], jobs)
@@ -108,7 +112,7 @@ def _probe_figures(result, tasks):
         for point, edge in zip(task.points, task.edges):
             start = {**task.side, task.pin: 0 if point.input_rising else 1}
             leakage.setdefault(_key(cell, start), []).append(edge.leakage * 1e12)
-            if point.load == LOADS[0]:
+            if point.load == LOADS[0] and point.slew == DATASHEET[0]:
                 sign = 1 if point.input_rising else -1
                 charges[task.pin]["rise" if point.input_rising else "fall"].append(
                     sign * edge.charge / result.corner.vdd * 1e12)
@@ -121,3 +125,13 @@ def _probe_figures(result, tasks):
         if not edges["rise"] or not edges["fall"]:
             raise CharError(f"{cell.name} {result.corner.name}: no probe switches {pin}")
         result.capacitance[pin] = {edge: sum(values) / len(values) for edge, values in edges.items()}
+
+
+def _silent_figures(result, tasks, slews):
+    for task in tasks:
+        energies = {"rise": [], "fall": []}
+        for point, edge in zip(task.points, task.edges):
+            energies["rise" if point.input_rising else "fall"].append(edge.energy * 1e12)
+        if any(len(values) != len(slews) for values in energies.values()):
+            raise CharError(f"{task.where}: {len(task.edges)} edges for {len(slews)} slews")
+        result.silent.append({"pin": task.pin, "state": task.side, **energies})

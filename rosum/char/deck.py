@@ -56,7 +56,25 @@ def _number(value):
     return f"{value:.6g}"
 
 
-def timing_deck(title, cell, ports, netlist, corner, pin, output, side, points):
+def vectors(cell, pin):
+    return [f"v({pin.lower()})", *(f"v({output.lower()})" for output in cell.outputs),
+            f"i({SUPPLY})", f"i(v{pin.lower()})"]
+
+
+def switched(point, others):
+    """(name, rising) of the other outputs that the point's input edge switches."""
+    return [(name, point.input_rising if sense == "positive_unate" else not point.input_rising)
+            for name, sense in others]
+
+
+def _settled(name, rising, vdd):
+    if rising:
+        return f"v({name.lower()}) > {_number(SETTLED * vdd)}"
+    return f"v({name.lower()}) < {_number((1 - SETTLED) * vdd)}"
+
+
+def timing_deck(title, cell, ports, netlist, corner, pin, output, side, points, others=()):
+    """output None runs edges that switch no output; others: (name, sense) of the other outputs that switch."""
     kit = pdk_root()
     vdd = corner.vdd
     lines = [
@@ -74,29 +92,24 @@ def timing_deck(title, cell, ports, netlist, corner, pin, output, side, points):
             continue
         lines.append(f"v{name.lower()} {name.lower()} 0 {_number(vdd if side[name] else 0)}")
     lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl(0 0 1n 0)")
-    lines.append(f"cload {output.lower()} 0 1f")
-    for other in cell.outputs:
-        if other != output:
-            lines.append(f"c{other.lower()} {other.lower()} 0 1f")
+    for name in cell.outputs:
+        lines.append(f"c{'load' if name == output else name.lower()} {name.lower()} 0 1f")
 
     lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8"]
-    vectors = f"v({pin.lower()}) v({output.lower()}) i({SUPPLY}) i(v{pin.lower()})"
     for number, point in enumerate(points):
         pairs, ramp_end = ramp(point, vdd)
         wave = " ".join(f"{_number(time)} {_number(value)}" for time, value in pairs)
         stop_time = ramp_end + 10 * point.expected + 1e-9
-        if point.output_rising:
-            settled = f"v({output.lower()}) > {_number(SETTLED * vdd)}"
-        else:
-            settled = f"v({output.lower()}) < {_number((1 - SETTLED) * vdd)}"
+        lines += ["", f"alter @v{pin.lower()}[pwl] = [ {wave} ]"]
+        if output is not None:
+            conditions = [_settled(output, point.output_rising, vdd)]
+            conditions += [_settled(name, rising, vdd) for name, rising in switched(point, others)]
+            lines += [f"alter cload = {_number(point.load * 1e-12)}",
+                      f"stop when time > {_number(ramp_end)} " + " ".join(f"when {text}" for text in conditions)]
         lines += [
-            "",
-            f"alter @v{pin.lower()}[pwl] = [ {wave} ]",
-            f"alter cload = {_number(point.load * 1e-12)}",
-            f"stop when time > {_number(ramp_end)} when {settled}",
             f"stop after {MAX_STEPS}",
             f"tran {_number(point.step)} {_number(stop_time)} 0 {_number(point.step)}",
-            f"wrdata point_{number:02d}.txt {vectors}",
+            f"wrdata point_{number:02d}.txt {' '.join(vectors(cell, pin))}",
             "delete all",
             "destroy all",
         ]

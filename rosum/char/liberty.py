@@ -10,6 +10,7 @@ from .logic import CharError, state_text, verilog_condition, when_text
 GENERATOR = "python3 -m rosum.char"
 DELAY_TEMPLATE = "delay_7x7"
 POWER_TEMPLATE = "energy_7x7"
+INPUT_TEMPLATE = "energy_7"
 
 
 def figure(value):
@@ -111,6 +112,10 @@ def write_liberty(path, corner, results, areas):
         f"    index_1 (\"{_index(SLEWS)}\");",
         f"    index_2 (\"{_index(LOADS)}\");",
         "  }",
+        f"  power_lut_template ({INPUT_TEMPLATE}) {{",
+        "    variable_1 : input_transition_time;",
+        f"    index_1 (\"{_index(SLEWS)}\");",
+        "  }",
     ]
     for result in sorted(results, key=lambda result: result.cell.name):
         lines += _cell(result, areas[result.cell.name])
@@ -136,8 +141,20 @@ def _cell(result, area):
                   "      direction : input;",
                   f"      capacitance : {figure((capacitance['rise'] + capacitance['fall']) / 2)};",
                   f"      rise_capacitance : {figure(capacitance['rise'])};",
-                  f"      fall_capacitance : {figure(capacitance['fall'])};",
-                  "    }"]
+                  f"      fall_capacitance : {figure(capacitance['fall'])};"]
+        # edges in these states switch no output, so no timing arc carries their energy
+        for entry in [entry for entry in result.silent if entry["pin"] == pin]:
+            lines += ["      internal_power () {",
+                      f"        when : \"{state_text(entry['state'])}\";"]
+            for kind in ("rise", "fall"):
+                if len(entry[kind]) != len(SLEWS):
+                    raise CharError(f"{cell.name} {pin}: input energy is not on the {len(SLEWS)}-slew index")
+                lines += [f"        {kind}_power ({INPUT_TEMPLATE}) {{",
+                          f"          index_1 (\"{_index(SLEWS)}\");",
+                          f"          values (\"{_row(entry[kind])}\");",
+                          "        }"]
+            lines.append("      }")
+        lines.append("    }")
     for output, function in cell.outputs.items():
         lines += [f"    pin ({output}) {{",
                   "      direction : output;",

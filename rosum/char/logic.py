@@ -122,10 +122,21 @@ class CellLogic:
     outputs: dict                   # output -> Expression
     ports: list
     groups: list = field(default_factory=list)
+    silent: list = field(default_factory=list)          # (pin, side state) whose edge switches no output
 
     def states(self):
         return [dict(zip(self.inputs, bits))
                 for bits in itertools.product((0, 1), repeat=len(self.inputs))]
+
+    def switching(self, pin, side):
+        """Outputs that an edge of pin switches in the side state, each with its sense."""
+        result = []
+        for output, function in self.outputs.items():
+            low = function.value({**side, pin: 0})
+            high = function.value({**side, pin: 1})
+            if low != high:
+                result.append((output, "positive_unate" if high else "negative_unate"))
+        return result
 
 
 def cell_logic(name, inputs, outputs, ports):
@@ -135,31 +146,24 @@ def cell_logic(name, inputs, outputs, ports):
         if unknown:
             raise CharError(f"{name}: function of {pin} names {', '.join(sorted(unknown))}, not an input")
     cell = CellLogic(name, list(inputs), functions, list(ports))
-    cell.groups = timing_groups(cell)
+    cell.groups, cell.silent = timing_groups(cell)
     return cell
 
 
 def timing_groups(cell):
+    """Timing groups by pin, output and sense, and the side states in which a pin switches nothing."""
     groups = {}
+    silent = []
     for pin in cell.inputs:
         others = [other for other in cell.inputs if other != pin]
         for bits in itertools.product((0, 1), repeat=len(others)):
             side = dict(zip(others, bits))
-            switching = []
-            for output, function in cell.outputs.items():
-                low = function.value({**side, pin: 0})
-                high = function.value({**side, pin: 1})
-                if low != high:
-                    switching.append((output, "positive_unate" if high else "negative_unate"))
-            where = f"{cell.name}: {pin} with {state_text(side) or 'no side input'}"
+            switching = cell.switching(pin, side)
             if not switching:
-                raise CharError(f"{where} switches no output; energy of such edges is not characterised yet")
-            if len(switching) > 1:
-                names = " and ".join(output for output, _ in switching)
-                raise CharError(f"{where} switches {names} together; splitting that energy is not written yet")
-            output, sense = switching[0]
-            groups.setdefault((pin, output, sense), []).append(side)
-    return [Group(pin, output, sense, states) for (pin, output, sense), states in groups.items()]
+                silent.append((pin, side))
+            for output, sense in switching:
+                groups.setdefault((pin, output, sense), []).append(side)
+    return [Group(pin, output, sense, states) for (pin, output, sense), states in groups.items()], silent
 
 
 def load_library(path, names=None):

@@ -75,25 +75,47 @@ def integral(times, values):
 
 @dataclass
 class Edge:
-    delay: float                    # s, 50 % to 50 %
+    delay: float                    # s, 50 % to 50 %; None where no output switches
     transition: float               # s, 20 % to 80 %
     energy: float                   # J, internal
     charge: float                   # C, into the switching input
     leakage: float                  # W, before the edge
 
 
-def measure_edge(wave, pin, output, supply, vdd, input_rising, output_rising, load):
+def _settled(wave, name, vdd, rising):
+    values = wave[f"v({name})"]
+    settled = SETTLED * vdd if rising else (1 - SETTLED) * vdd
+    if (rising and values[-1] < settled) or (not rising and values[-1] > settled):
+        raise MeasureError(f"{name} ends at {values[-1]:.4g} V, short of {settled:.4g} V: "
+                           f"the run stopped at its step limit or stop time")
+
+
+def _input(wave, pin, vdd, input_rising):
+    rail = vdd if input_rising else 0.0
+    values = wave[f"v({pin})"]
+    if abs(values[-1] - rail) > 1e-3 * vdd:
+        raise MeasureError(f"{pin} ends at {values[-1]:.4g} V, not at its rail")
+
+
+def _supply(wave, supply, vdd):
+    """Supply energy beyond leakage over the run, and the leakage power before the edge."""
+    times = wave["time"]
+    # supply current into the cell is minus the source's branch current
+    current = [-value for value in wave[f"i({supply})"]]
+    leakage = vdd * current[0]
+    return vdd * integral(times, current) - leakage * (times[-1] - times[0]), leakage
+
+
+def measure_edge(wave, pin, output, supply, vdd, input_rising, output_rising, load, others=()):
+    """One output edge. others: (name, load, rising) of every other output that the same edge switches."""
     times = wave["time"]
     vin = wave[f"v({pin})"]
     vout = wave[f"v({output})"]
 
-    settled = SETTLED * vdd if output_rising else (1 - SETTLED) * vdd
-    if (output_rising and vout[-1] < settled) or (not output_rising and vout[-1] > settled):
-        raise MeasureError(f"{output} ends at {vout[-1]:.4g} V, short of {settled:.4g} V: "
-                           f"the run stopped at its step limit or stop time")
-    rail = vdd if input_rising else 0.0
-    if abs(vin[-1] - rail) > 1e-3 * vdd:
-        raise MeasureError(f"{pin} ends at {vin[-1]:.4g} V, not at its rail")
+    _settled(wave, output, vdd, output_rising)
+    for name, _, rising in others:
+        _settled(wave, name, vdd, rising)
+    _input(wave, pin, vdd, input_rising)
 
     try:
         start = crossing(times, vin, DELAY_LEVEL * vdd, input_rising)
@@ -103,14 +125,28 @@ def measure_edge(wave, pin, output, supply, vdd, input_rising, output_rising, lo
     except MeasureError as error:
         raise MeasureError(f"{pin} to {output}: {error}") from None
 
-    # supply current into the cell is minus the source's branch current
-    current = [-value for value in wave[f"i({supply})"]]
-    leakage = current[0]
-    energy = vdd * integral(times, current) - vdd * leakage * (times[-1] - times[0])
-    # the run stops near 99 % of the swing, so the load has taken C VDD dV from the supply, not C VDD^2
-    if output_rising:
-        energy -= load * vdd * (vout[-1] - vout[0])
+    # The run stops near 99 % of the swing, so each rising load has taken C VDD dV from the
+    # supply, not C VDD^2. What is left is shared by the outputs that the edge switches.
+    energy, leakage = _supply(wave, supply, vdd)
+    for name, capacitance, rising in [(output, load, output_rising), *others]:
+        if rising:
+            values = wave[f"v({name})"]
+            energy -= capacitance * vdd * (values[-1] - values[0])
+    energy /= 1 + len(others)
     charge = -integral(times, wave[f"i(v{pin})"])
 
     transition = high - low if output_rising else low - high
-    return Edge(middle - start, transition, energy, charge, vdd * leakage)
+    return Edge(middle - start, transition, energy, charge, leakage)
+
+
+def measure_silent(wave, pin, outputs, supply, vdd, input_rising):
+    """An input edge that switches no output: its energy and charge, with no delay."""
+    _input(wave, pin, vdd, input_rising)
+    for name in outputs:
+        values = wave[f"v({name})"]
+        if abs(values[-1] - values[0]) > 0.1 * vdd:
+            raise MeasureError(f"{name} moves from {values[0]:.4g} V to {values[-1]:.4g} V "
+                               f"on an edge of {pin} that should switch no output")
+    energy, leakage = _supply(wave, supply, vdd)
+    charge = -integral(wave["time"], wave[f"i(v{pin})"])
+    return Edge(None, None, energy, charge, leakage)

@@ -11,28 +11,31 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .corners import DATASHEET, LOADS
-from .deck import SUPPLY, Point, spiceinit, timing_deck
+from .deck import SUPPLY, Point, spiceinit, switched, timing_deck, vectors
 from .logic import CharError, state_text
-from .measure import MeasureError, measure_edge, read_wave
+from .measure import MeasureError, measure_edge, measure_silent, read_wave
 
 PROBE_STEP = 1e-12
 PROBE_SPAN = 2e-9
+SILENT_SPAN = 50e-12
+OTHER_LOAD = 0.001
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE | re.MULTILINE)
 
 
 @dataclass
 class Task:
     name: str
-    kind: str                       # "probe" or "table"
+    kind: str                       # "probe", "table" or "silent"
     cell: object
     corner: object
     netlist: Path
     ports: list
     pin: str
-    output: str
+    output: str                     # None where the edges switch no output
     side: dict
     points: list
     folder: Path
+    others: list = field(default_factory=list)          # (name, sense) of other outputs that switch
     edges: list = field(default_factory=list)
     cpu: float = 0.0
 
@@ -49,7 +52,7 @@ def run_task(task):
     task.folder.mkdir(parents=True)
     (task.folder / ".spiceinit").write_text(spiceinit())
     deck = timing_deck(task.where, task.cell, task.ports, task.netlist, task.corner,
-                       task.pin, task.output, task.side, task.points)
+                       task.pin, task.output, task.side, task.points, task.others)
     (task.folder / "deck.sp").write_text(deck)
 
     with open(task.folder / "ngspice.log", "w") as log:
@@ -75,15 +78,19 @@ def run_task(task):
 
 def read_points(task):
     vdd = task.corner.vdd
-    pin, output = task.pin.lower(), task.output.lower()
-    names = [f"v({pin})", f"v({output})", f"i({SUPPLY})", f"i(v{pin})"]
+    pin = task.pin.lower()
+    outputs = [name.lower() for name in task.cell.outputs]
     edges = []
     for number, point in enumerate(task.points):
         path = task.folder / f"point_{number:02d}.txt"
         try:
-            wave = read_wave(path, names)
-            edges.append(measure_edge(wave, pin, output, SUPPLY, vdd, point.input_rising,
-                                      point.output_rising, point.load * 1e-12))
+            wave = read_wave(path, vectors(task.cell, task.pin))
+            if task.output is None:
+                edges.append(measure_silent(wave, pin, outputs, SUPPLY, vdd, point.input_rising))
+            else:
+                others = [(name.lower(), OTHER_LOAD * 1e-12, rising) for name, rising in switched(point, task.others)]
+                edges.append(measure_edge(wave, pin, task.output.lower(), SUPPLY, vdd, point.input_rising,
+                                          point.output_rising, point.load * 1e-12, others))
         except MeasureError as error:
             raise MeasureError(f"{task.where}, point {number}: {error}") from None
     return edges
@@ -114,13 +121,33 @@ def probe_points(sense):
     return points
 
 
+def _others(cell, group, side):
+    return [(name, sense) for name, sense in cell.switching(group.pin, side) if name != group.output]
+
+
+def _name(kind, pin, side, output=None):
+    state = (state_text(side) or "all").replace("!", "n").replace("&", "_")
+    return f"{kind}_{pin}_{state}" + (f"_{output}" if output else "")
+
+
 def probe_tasks(cell, corner, netlist, ports, folder):
     tasks = []
     for group in cell.groups:
+        many = len(cell.outputs) > 1
         for side in group.states:
-            name = f"probe_{group.pin}_{state_text(side) or 'all'}".replace("!", "n").replace("&", "_")
+            name = _name("probe", group.pin, side, group.output if many else None)
             tasks.append(Task(name, "probe", cell, corner, netlist, ports, group.pin, group.output,
-                              side, probe_points(group.sense), folder / name))
+                              side, probe_points(group.sense), folder / name, _others(cell, group, side)))
+    return tasks
+
+
+def silent_tasks(cell, corner, netlist, ports, folder, slews):
+    tasks = []
+    for pin, side in cell.silent:
+        points = [Point(input_rising, None, slew, OTHER_LOAD, PROBE_STEP, SILENT_SPAN)
+                  for input_rising in (True, False) for slew in slews]
+        name = _name("silent", pin, side)
+        tasks.append(Task(name, "silent", cell, corner, netlist, ports, pin, None, side, points, folder / name))
     return tasks
 
 

@@ -68,7 +68,7 @@ These probe runs also give the leakage of every input state, from the supply cur
 
 One ngspice process sweeps the 49 points of one group and one output edge. The input ramp has a breakpoint at every tenth of its length, and the largest time step is a tenth of the output transition expected at that load, interpolated from the probes. A run stops once the ramp is over and the output has passed 99 % of its swing, or after 100,000 steps. Energy drawn after the stop is not counted. A run that ends short of 99 % fails, as does any ngspice error, a missing or garbled waveform file or a netlist that lacks the cell. Each process runs with one thread, in its own folder under build/char/, and a pool runs as many processes as there are cores.
 
-The characteriser stops on a cell in which an input edge switches no output, or switches two outputs at once. Input-pin energy for the first kind and the split of energy for the second are not written yet (DR-9 and DR-10 in signoff/pending). rosum_xor2tg_1 has neither.
+An input edge that switches no output still draws supply energy. For each such side state the input pin gets an internal_power group with that state as its `when`, tabled over the 7 input slews from one run of each edge with every output at 1 fF. Where one input edge switches two outputs, the stop waits for both to settle, the charge taken by every rising load is subtracted, and each output's group books half of what is left, so that the two add up to one event. Both are exercised in tests/test_char_run.py, on sg13g2_and2_1 and on a pair of kit inverters in series. rosum_xor2tg_1 has neither kind of edge. The comparison of a whole vector sequence with the sum booked from the Liberty waits for rosum_lcafa2_1 (DR-9 and DR-10 in signoff/pending).
 
 The run counts are listed below, as printed by `python3 -m rosum.char` in the CI run named in Section 3.
 
