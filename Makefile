@@ -18,6 +18,7 @@ cells:
 	$(PYTHON) -m rosum.layout
 	signoff extract $(CONFIG)
 	$(PYTHON) -m rosum.char
+	$(PYTHON) -m rosum.benches
 
 # ---- routed block -----------------------------------------------------------
 # The block is rebuilt from scratch, because the flow does not track changes
