@@ -122,7 +122,20 @@ The cells of the final block are listed below, as the flow's final report gave t
 
 The design area without fill is 254 um2, 2 % of the core. The core is kept near 100 um on a side so that the platform's power ring fits. Sign-off notes that the block's timing, antennas and metal density are not checked in routed, and the project does not check them either.
 
-## 8. Repository
+## 8. Error metrics
+
+rosum/metrics.py enumerates LCAFA1 to LCAFA4 over their 8 input vectors against the exact full adder. Its equations are written from "Design of Low-Cost Approximate CMOS Full Adders" (Section III.A, equations 4 to 11), a second time and independently of cells/library.toml. `python3 -m rosum.metrics` prints the figures below, which are those of the run of 2026-12-19.
+
+| Cell | ER(Sum) | ER(Cout) | Wrong bits | RED | Largest ED | Mean ED |
+|---|---|---|---|---|---|---|
+| LCAFA1 | 0 | 2/8 | 2 | 2/16 | 2 | 0.500 |
+| LCAFA2 | 2/8 | 2/8 | 4 | 4/16 | 2 | 0.750 |
+| LCAFA3 | 2/8 | 2/8 | 4 | 4/16 | 2 | 0.750 |
+| LCAFA4 | 0 | 2/8 | 2 | 2/16 | 2 | 0.500 |
+
+The paper's rows of Tables II and IV are kept in tests/fixtures/paper_tables.toml, and `python3 -m rosum.metrics --report doc/paper_comparison.rst` writes the comparison. The largest error distance by equation 1, with R = 2 Cout + Sum, is 2 for LCAFA2 and LCAFA3 against the 4 of Table IV, whose ED equals the count of wrong output bits. These two mismatches are listed with their reasons in tests/cases/paper_mismatches.toml, and tests/test_metrics.py fails when the mismatches found differ from that list. The sign-off fault metrics_swap_weights swaps the weights of Sum and Cout in a copy, which moves the largest distance of LCAFA1 and LCAFA4 to 1, and the comparison catches it.
+
+## 9. Repository
 
 The folders of the repository are listed below.
 
@@ -130,7 +143,7 @@ The folders of the repository are listed below.
 |---|---|
 | tech/ | the rule table |
 | cells/ | library.toml, the layout description and the schematic of each cell |
-| rosum/ | the Python package (generator, LEF writer, characteriser and view writers) |
+| rosum/ | the Python package (generator, LEF writer, characteriser, view writers, bench writer and error enumerator) |
 | blocks/ | the allcells block: RTL, constraints, flow settings and routing tracks |
 | benches/ | the generated swing bench |
 | lef/ | committed LEF views, copies of the built ones |
@@ -138,5 +151,5 @@ The folders of the repository are listed below.
 | verilog/ | the committed Verilog model with specify delays, a copy of the built one |
 | signoff/ | sign-off configuration, the locked limits and pending |
 | tests/ | pytest tests, cases/ (inputs written here), fixtures/ (files from elsewhere), faults/ |
-| doc/ | design review, datasheet and paper comparison |
+| doc/ | design review and the generated paper comparison |
 | .ci/ | the CI script |
