@@ -35,6 +35,7 @@ The tools that the project needs are listed below.
 | ngspice | characterisation, benches and the logic check |
 | IHP SG13G2 kit under PDK_ROOT | rules, device models and sg13g2_stdcell |
 | OpenROAD flow scripts under FLOW_HOME, with OpenROAD and Yosys | the routed block |
+| Icarus Verilog | Verilog models against the error enumerator |
 | signoff | extraction and sign-off |
 
 ## 5. Cells
@@ -133,7 +134,7 @@ rosum/metrics.py enumerates LCAFA1 to LCAFA4 over their 8 input vectors against 
 | LCAFA3 | 2/8 | 2/8 | 4 | 4/16 | 2 | 0.750 |
 | LCAFA4 | 0 | 2/8 | 2 | 2/16 | 2 | 0.500 |
 
-The paper's rows of Tables II and IV are kept in tests/fixtures/paper_tables.toml, and `python3 -m rosum.metrics --report doc/paper_comparison.rst` writes the comparison. The largest error distance by equation 1, with R = 2 Cout + Sum, is 2 for LCAFA2 and LCAFA3 against the 4 of Table IV, whose ED equals the count of wrong output bits. These two mismatches are listed with their reasons in tests/cases/paper_mismatches.toml, and tests/test_metrics.py fails when the mismatches found differ from that list. The sign-off fault metrics_swap_weights swaps the weights of Sum and Cout in a copy, which moves the largest distance of LCAFA1 and LCAFA4 to 1, and the comparison catches it.
+The paper's rows of Tables II and IV are kept in tests/fixtures/paper_tables.toml, and `python3 -m rosum.metrics --report doc/paper_comparison.rst` writes the comparison. The largest error distance by equation 1, with R = 2 Cout + Sum, is 2 for LCAFA2 and LCAFA3 against the 4 of Table IV, whose ED equals the count of wrong output bits. These two mismatches are listed with their reasons in tests/cases/paper_mismatches.toml, and tests/test_metrics.py fails when the mismatches found differ from that list. The sign-off fault metrics_swap_weights swaps the weights of Sum and Cout in a copy, which moves the largest distance of LCAFA1 and LCAFA4 to 1, and the comparison catches it. tests/test_simulate.py runs the Verilog model of each drawn LCAFA cell in Icarus over the 8 vectors and compares it with the enumerator. No LCAFA cell is drawn yet, so for now it runs only on the stand-in models of tests/cases/verilog/lcafa_case.v, where a wrong model is caught.
 
 ## 9. Repository
 
