@@ -509,7 +509,7 @@ def report(results, paper, listed, target="doc/paper_comparison.rst", mismatch_p
     lines += _paragraph(
         "The rows of the other adders in Tables II and IV are not kept. Table I is not compared, "
         "because its entries are garbled in the original, and neither are the cost figures of "
-        "Tables III and V, which belong to the paper's 22 nm circuits.")
+        "Tables III and V, which belong to the paper's own simulated circuits and process.")
 
     # mismatches
     lines += _section(5, "Mismatches")
