@@ -5,8 +5,9 @@
 import argparse
 import re
 import sys
-import tomllib
 from pathlib import Path
+
+from . import library
 
 INSTANCE = re.compile(r"\b(rosum_\w+)\s+(?:\\\S+|\w+)\s*\(")
 COMMENT = re.compile(r"//[^\n]*|/\*.*?\*/", re.DOTALL)
@@ -18,13 +19,9 @@ class BlockError(Exception):
 
 def library_cells(path):
     try:
-        data = tomllib.loads(path.read_text())
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise BlockError(f"{path}: cannot be read: {error}") from None
-    cells = data.get("cell")
-    if not isinstance(cells, dict) or not cells:
-        raise BlockError(f"{path}: no [cell.NAME] entries")
-    return sorted(cells)
+        return sorted(library.entries(path))
+    except library.LibraryError as error:
+        raise BlockError(str(error)) from None
 
 
 def block_cells(path):

@@ -4,8 +4,9 @@
 
 import itertools
 import re
-import tomllib
 from dataclasses import dataclass, field
+
+from .. import library
 
 
 class CharError(Exception):
@@ -168,12 +169,9 @@ def timing_groups(cell):
 
 def load_library(path, names=None):
     try:
-        data = tomllib.loads(path.read_text())
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise CharError(f"{path}: cannot be read: {error}") from None
-    entries = data.get("cell")
-    if not isinstance(entries, dict) or not entries:
-        raise CharError(f"{path}: no [cell.NAME] entries")
+        entries = library.entries(path)
+    except library.LibraryError as error:
+        raise CharError(str(error)) from None
     cells = []
     for name in names or sorted(entries):
         entry = entries.get(name)

@@ -4,9 +4,9 @@
 
 import argparse
 import sys
-import tomllib
 from pathlib import Path
 
+from .. import library
 from .. import rules as rule_table
 from .draw import build_cell
 from .output import check_pin_access, write_gds, write_lef
@@ -17,13 +17,9 @@ ROOT = Path(__file__).resolve().parents[2]
 
 def library_cells(path):
     try:
-        data = tomllib.loads(path.read_text())
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise DescriptionError(f"{path}: cannot be read: {error}") from None
-    cells = data.get("cell")
-    if not isinstance(cells, dict) or not cells:
-        raise DescriptionError(f"{path}: no [cell.NAME] entries")
-    return sorted(cells)
+        return sorted(library.entries(path))
+    except library.LibraryError as error:
+        raise DescriptionError(str(error)) from None
 
 
 def main(argv=None):
