@@ -11,6 +11,7 @@ from .corners import SETTLED, SLEW_HIGH, SLEW_LOW
 MAX_STEPS = 100000
 START = 50e-12
 SUPPLY = "vvdd"
+OTHER_LOAD = 0.001                  # pF on every output but the tabled one
 
 
 @dataclass
@@ -93,7 +94,7 @@ def timing_deck(title, cell, ports, netlist, corner, pin, output, side, points, 
         lines.append(f"v{name.lower()} {name.lower()} 0 {_number(vdd if side[name] else 0)}")
     lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl(0 0 1n 0)")
     for name in cell.outputs:
-        lines.append(f"c{'load' if name == output else name.lower()} {name.lower()} 0 1f")
+        lines.append(f"c{'load' if name == output else name.lower()} {name.lower()} 0 {_number(OTHER_LOAD * 1e-12)}")
 
     lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8"]
     for number, point in enumerate(points):

@@ -11,14 +11,13 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .corners import DATASHEET, LOADS
-from .deck import SUPPLY, Point, spiceinit, switched, timing_deck, vectors
+from .deck import OTHER_LOAD, SUPPLY, Point, spiceinit, switched, timing_deck, vectors
 from .logic import CharError, state_text
 from .measure import MeasureError, measure_edge, measure_silent, read_wave
 
 PROBE_STEP = 1e-12
 PROBE_SPAN = 2e-9
 SILENT_SPAN = 50e-12
-OTHER_LOAD = 0.001
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE | re.MULTILINE)
 
 
