@@ -5,7 +5,7 @@
 import re
 from dataclasses import dataclass, field
 
-from .logic import CharError
+from .logic import CharError, read_states
 
 
 class LibertyError(CharError):
@@ -188,17 +188,13 @@ def entry(group, where, slew, load):
 
 def when_states(text, inputs, where):
     """States of the inputs other than the related pin that a when covers, as frozensets."""
-    states = set()
-    for term in text.split("|"):
-        term = term.strip()
-        if term.startswith("(") and term.endswith(")"):
-            term = term[1:-1]
-        state = {}
-        for literal in term.split("&"):
-            literal = literal.strip()
-            name = literal.lstrip("!")
-            if name not in inputs or literal.count("!") > 1 or name in state:
-                raise LibertyError(f"{where}: cannot read when {text!r}")
-            state[name] = 0 if literal.startswith("!") else 1
-        states.add(frozenset(state.items()))
+    def literal(part):
+        name = part.lstrip("!")
+        if name not in inputs or part.count("!") > 1:
+            return None
+        return name, 0 if part.startswith("!") else 1
+
+    states = read_states(text, "|", "&", literal)
+    if states is None:
+        raise LibertyError(f"{where}: cannot read when {text!r}")
     return states

@@ -204,3 +204,24 @@ def verilog_condition(states):
     if len(terms) == 1:
         return terms[0]
     return " || ".join(f"({text})" for text in terms)
+
+
+def read_states(text, either, both, literal):
+    """States named by an OR of AND terms, as a set of frozensets.
+
+    literal reads one literal into (pin, value), or None when it cannot; a term
+    that names a pin twice, or an unread literal, gives None for the whole text.
+    """
+    states = set()
+    for term in text.split(either):
+        term = term.strip()
+        if term.startswith("(") and term.endswith(")"):
+            term = term[1:-1]
+        state = {}
+        for part in term.split(both):
+            read = literal(part.strip())
+            if read is None or read[0] in state:
+                return None
+            state[read[0]] = read[1]
+        states.add(frozenset(state.items()))
+    return states

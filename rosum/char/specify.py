@@ -8,7 +8,7 @@ from pathlib import Path
 
 from . import libread
 from .corners import DATASHEET
-from .logic import CharError
+from .logic import CharError, read_states
 
 MODULE = re.compile(r"^\s*module\s+(\w+)")
 PATH = re.compile(r"^\s*(?:if\s*\((?P<condition>.*)\)\s*)?\(\s*(?P<pin>\w+)\s*=>\s*(?P<output>\w+)\s*\)\s*="
@@ -18,18 +18,13 @@ TOLERANCE = 1e-6
 
 
 def _condition(text, where):
-    states = set()
-    for term in text.split("||"):
-        term = term.strip()
-        if term.startswith("(") and term.endswith(")"):
-            term = term[1:-1]
-        state = {}
-        for literal in term.split("&&"):
-            match = LITERAL.match(literal)
-            if not match or match.group(1) in state:
-                raise CharError(f"{where}: cannot read condition {text!r}")
-            state[match.group(1)] = int(match.group(2))
-        states.add(frozenset(state.items()))
+    def literal(part):
+        match = LITERAL.match(part)
+        return (match.group(1), int(match.group(2))) if match else None
+
+    states = read_states(text, "||", "&&", literal)
+    if states is None:
+        raise CharError(f"{where}: cannot read condition {text!r}")
     return frozenset(states)
 
 
