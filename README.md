@@ -19,7 +19,7 @@ The whole set-up is two commands, run from the repository's root with PDK_ROOT p
 
 The project needs the `signoff` command installed on the machine. `make test` runs `signoff run signoff/rosum.toml`, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending, which is the one list of what is not met. `make test` passes on OPEN, but a release is cut only with SIGNOFF PASS and an empty list. SIGNOFF FAIL makes `make test` fail, as a failing pytest test does.
 
-CI runs `bash .ci/run` in a fresh clone. Its latest run, on 2026-12-19 on a machine of 8 cores, took 2 min 57 s, of which the allcells flow took 88 s. It ended SIGNOFF PASS, with lock, drc, abutment, lvs, pex, lef, original, routed, logic, liberty, arcs, spec, rebuilt and faults passing, and goals not applicable because no goal has a bound. signoff/pending still lists every cell, fault, test and study of the specification that is not built, so no release is cut. The script installs pytest (and make or patch where they are missing), stops with a message that names any missing tool or kit, and then runs `make test`.
+CI runs `bash .ci/run` in a fresh clone. Its latest run, on 2026-12-19 on a machine of 8 cores, took 3 min 4 s, of which the allcells flow took 96 s. It ended SIGNOFF PASS, with lock, drc, abutment, lvs, pex, lef, original, routed, logic, liberty, arcs, spec, rebuilt and faults passing, and goals not applicable because no goal has a bound. signoff/pending still lists every cell, fault, test and study of the specification that is not built, so no release is cut. The script installs pytest (and make or patch where they are missing), stops with a message that names any missing tool or kit, and then runs `make test`.
 
 ## 4. Tools
 
@@ -75,8 +75,8 @@ The run counts are listed below, as printed by `python3 -m rosum.char` in the CI
 
 | Corner | Timing groups | Tasks | Transients | CPU seconds |
 |---|---|---|---|---|
-| typ_1p20V_25C | 4 | 12 | 408 | 38.7 |
-| slow_1p08V_125C | 4 | 12 | 408 | 42.6 |
+| typ_1p20V_25C | 4 | 12 | 408 | 39.4 |
+| slow_1p08V_125C | 4 | 12 | 408 | 43.3 |
 
 verilog/rosum.v holds one module for each cell, with continuous assignments from cells/library.toml and a specify block. Each `when` becomes a conditional path whose (rise, fall) delays are the typical Liberty's cell_rise and cell_fall at the datasheet point. tests/test_specify.py holds every path to its entries and fails on a swapped pair, a wrong state, a missing path or a garbled Liberty.
 
