@@ -14,7 +14,7 @@ from rosum.char.logic import (CharError, Expression, cell_logic, load_library, v
                               when_text)
 from rosum.char.measure import MeasureError, crossing, measure_edge, measure_silent, read_wave
 from rosum.char.netlist import check_ports, subckt_ports
-from rosum.char.run import choose_states, slowest
+from rosum.char.run import choose_states, probe_tasks, slowest
 from rosum.char.second import DELAY_LIMIT, RATIO_LIMIT, Row, compare, kit_delays
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -509,6 +509,68 @@ def test_edge_switches_two_outputs():
         [("X", "positive_unate"), ("Y", "negative_unate")]
     assert cell.switching("A", {}) == [("X", "positive_unate"), ("Y", "negative_unate")]
     assert cell.silent == []
+
+
+# ---- groups by switching outputs --------------------------------------------
+# A group's energy is shared by the outputs that switch in the run of one of its
+# states, so a group never mixes states that switch different sets of outputs.
+
+def two_output_groups(outputs, inputs=("A", "B")):
+    cell = cell_logic("rosum_case_2", list(inputs), outputs, [*inputs, *outputs, "VDD", "VSS"])
+    return cell, [(group.pin, group.output, group.sense, group.states) for group in cell.groups]
+
+
+# LCAFA2 without ?:, C to COUT switches SUM as well when A is 0
+def test_lcafa_carry_split():
+    _, groups = two_output_groups({"SUM": "C & !B | !C & (A ^ B)", "COUT": "C"}, ("A", "B", "C"))
+    assert [group for group in groups if group[0] == "C"] == [
+        ("C", "SUM", "positive_unate", [{"A": 0, "B": 0}]),
+        ("C", "COUT", "positive_unate", [{"A": 0, "B": 0}, {"A": 0, "B": 1}]),
+        ("C", "SUM", "negative_unate", [{"A": 0, "B": 1}]),
+        ("C", "COUT", "positive_unate", [{"A": 1, "B": 0}, {"A": 1, "B": 1}]),
+    ]
+    assert ("B", "SUM", "negative_unate", [{"A": 0, "C": 1}, {"A": 1, "C": 0}, {"A": 1, "C": 1}]) in groups
+
+
+# A switches Y alone in one state of B and X with Y in the other, in both orders
+@pytest.mark.parametrize("function, expected", [
+    ("!A & B", [("A", "Y", "negative_unate", [{"B": 0}]),
+                ("A", "X", "negative_unate", [{"B": 1}]),
+                ("A", "Y", "negative_unate", [{"B": 1}]),
+                ("B", "X", "positive_unate", [{"A": 0}])]),
+    ("!A & !B", [("A", "X", "negative_unate", [{"B": 0}]),
+                 ("A", "Y", "negative_unate", [{"B": 0}]),
+                 ("A", "Y", "negative_unate", [{"B": 1}]),
+                 ("B", "X", "negative_unate", [{"A": 0}])]),
+], ids=["one output first", "two outputs first"])
+def test_shared_output_split(function, expected):
+    cell, groups = two_output_groups({"X": function, "Y": "!A"})
+    assert groups == expected
+    assert cell.silent == [("B", {"A": 1})]
+
+
+# in a full adder the sense alone already parts the states by switching outputs
+def test_full_adder_not_split():
+    _, groups = two_output_groups({"SUM": "A ^ B ^ C", "COUT": "A & B | C & (A ^ B)"}, ("A", "B", "C"))
+    assert len(groups) == 9
+    assert groups[:3] == [
+        ("A", "SUM", "positive_unate", [{"B": 0, "C": 0}, {"B": 1, "C": 1}]),
+        ("A", "SUM", "negative_unate", [{"B": 0, "C": 1}, {"B": 1, "C": 0}]),
+        ("A", "COUT", "positive_unate", [{"B": 0, "C": 1}, {"B": 1, "C": 0}]),
+    ]
+    assert all(len(group[3]) == 2 for group in groups)
+
+
+def test_split_groups_probed_apart():
+    cell, _ = two_output_groups({"X": "!A & B", "Y": "!A"})
+    corner = load_corners(CASES / "corners_case.toml", ["typ_1p20V_25C"])[0]
+    tasks = probe_tasks(cell, corner, Path("rosum_case_2.spice"), cell.ports, Path("probes"))
+    assert [(task.name, task.others) for task in tasks] == [
+        ("probe_A_nB_Y", []),
+        ("probe_A_B_X", [("Y", "negative_unate")]),
+        ("probe_A_B_Y", [("X", "negative_unate")]),
+        ("probe_B_nA_X", []),
+    ]
 
 
 ONE = [{"B": 0}]

@@ -152,7 +152,11 @@ def cell_logic(name, inputs, outputs, ports):
 
 
 def timing_groups(cell):
-    """Timing groups by pin, output and sense, and the side states in which a pin switches nothing."""
+    """Timing groups by pin, output, sense and set of switching outputs, and the silent side states.
+
+    A group's energy comes from the run of one of its states, divided between the outputs that
+    switch in that run, so states whose edge switches another set of outputs form their own group.
+    """
     groups = {}
     silent = []
     for pin in cell.inputs:
@@ -162,9 +166,10 @@ def timing_groups(cell):
             switching = cell.switching(pin, side)
             if not switching:
                 silent.append((pin, side))
+            outputs = frozenset(output for output, _ in switching)
             for output, sense in switching:
-                groups.setdefault((pin, output, sense), []).append(side)
-    return [Group(pin, output, sense, states) for (pin, output, sense), states in groups.items()], silent
+                groups.setdefault((pin, output, sense, outputs), []).append(side)
+    return [Group(pin, output, sense, states) for (pin, output, sense, _), states in groups.items()], silent
 
 
 def load_library(path, names=None):
