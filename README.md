@@ -63,13 +63,15 @@ The B inverter stands in a strip of its own with its supply at the left edge. Th
 
 `make` runs `python3 -m rosum.char` after extraction. It reads build/extracted/CELL.spice, the netlist with RC parasitics that `signoff extract` writes, and characterises every cell of cells/library.toml at typ_1p20V_25C (mos_tt, 1.2 V, 25 C) and slow_1p08V_125C (mos_ss, 1.08 V, 125 C). It writes build/lib/rosum_CORNER.lib and build/verilog/rosum.v. The copies in lib/ and verilog/ are committed, and sign-off's rebuilt check holds them to the built files.
 
-Inputs are driven by a straight ramp. Delay is measured from 50 % to 50 % and slew from 20 % to 80 %, on the 7 by 7 grid of sg13g2_stdcell (input slew 18.6 ps to 2.5074 ns, load 1 fF to 300 fF). Each input, output and timing sense makes one timing group, whose `when` covers exactly the side-input states that give that sense. Every side state is first run at the datasheet slew at 1 fF and at 300 fF, for both edges. The state with the largest delay at both loads gives the group's table for that edge. Where the smallest and largest loads pick different states, the group is split into one group for each state.
+Inputs are driven by a straight ramp. Delay is measured from 50 % to 50 % and slew from 20 % to 80 %, on the 7 by 7 grid of sg13g2_stdcell (input slew 18.6 ps to 2.5074 ns, load 1 fF to 300 fF). Each input, output and timing sense makes one timing group, whose `when` covers exactly the side-input states that give that sense. States in which the same edge switches a different set of outputs get a group of their own, because a group's energy comes from the run of one of its states. Every side state is first run at the datasheet slew at 1 fF and at 300 fF, for both edges. The state with the largest delay at both loads gives the group's table for that edge. Where the smallest and largest loads pick different states, the group is split into one group for each state.
 
 These probe runs also give the leakage of every input state, from the supply current before the edge, and each input's capacitance, as the charge that the input source delivers at 1 fF divided by the swing, averaged over the states. The internal energy of an edge is the supply energy less the leakage over the run, less the energy that the supply gave the load when the output rises (C VDD times the output's swing in the run).
 
 One ngspice process sweeps the 49 points of one group and one output edge. The input ramp has a breakpoint at every tenth of its length, and the largest time step is a tenth of the output transition expected at that load, interpolated from the probes. A run stops once the ramp is over and the output has passed 99 % of its swing, or after 100,000 steps. Energy drawn after the stop is not counted. A run that ends short of 99 % fails, as does any ngspice error, a missing or garbled waveform file or a netlist that lacks the cell. Each process runs with one thread, in its own folder under build/char/, and a pool runs as many processes as there are cores.
 
-An input edge that switches no output still draws supply energy. For each such side state the input pin gets an internal_power group with that state as its `when`, tabled over the 7 input slews from one run of each edge with every output at 1 fF. Where one input edge switches two outputs, the stop waits for both to settle, the charge taken by every rising load is subtracted, and each output's group books half of what is left, so that the two add up to one event. Both are exercised in tests/test_char_run.py, on sg13g2_and2_1 and on a pair of kit inverters in series. rosum_xor2tg_1 has neither kind of edge. The comparison of a whole vector sequence with the sum booked from the Liberty waits for rosum_lcafa2_1 (DR-9 and DR-10 in signoff/pending).
+An input edge that switches no output still draws supply energy. For each such side state the input pin gets an internal_power group with that state as its `when`, tabled over the 7 input slews from one run of each edge with every output at 1 fF. Where one input edge switches two outputs, the stop waits for both to settle, the charge taken by every rising load is subtracted, and each output's group books half of what is left, so that the two add up to one event. Both are exercised in tests/test_char_run.py, on sg13g2_and2_1 and on a pair of kit inverters in series. rosum_xor2tg_1 has neither kind of edge.
+
+`python3 -m rosum.char.sequence CELL --lib LIBERTY --netlist SPICE` runs one ngspice transient that takes every single-input edge of the cell once in each direction, 2 ns apart, at the datasheet slew with 23.4 fF on every output. It compares the supply energy with the sum booked from the Liberty (internal_power of each arc that switches, input-pin internal_power for edges that switch nothing, C VDD^2 for each rising output and the leakage of each state over its time) and fails beyond 10 %. tests/test_sequence.py runs it on sg13g2_and2_1, on two kit inverters in series and on a kit inverter driving sg13g2_and2_1, each characterised at the datasheet point. The ratios of Liberty to ngspice were 0.9981, 0.9956 and 0.9977 in a run of `pytest -k real_run` on this machine on 2026-12-19. Because the loads carry about three quarters of the total, a whole-sequence figure catches twice-booked energy of a two-output edge (13.8 % high on the inverter pair, in one development run on a copy of its Liberty with the pair's internal_power doubled, under the earlier Gray-code walk) but not a missing input-pin group. That case is an error of its own, raised when an edge that switches nothing has no group. The run on rosum_lcafa2_1 that DR-9 and DR-10 ask for waits for the cell (signoff/pending).
 
 The run counts are listed below, as printed by `python3 -m rosum.char` in the CI run named in Section 3.
 
