@@ -11,6 +11,7 @@ from rosum.char.characterise import characterise
 from rosum.char.corners import DATASHEET, load_corners
 from rosum.char.liberty import write_liberty
 from rosum.char.logic import cell_logic
+from stand_ins import pair_netlist, widen
 
 ROOT = Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build" / "extracted"
@@ -47,14 +48,7 @@ def test_silent_states_get_input_energy(and2):
 
 
 def test_silent_energy_in_liberty(and2, corner, tmp_path):
-    # a one-point run fills a single column, so the row is widened to the grid for the writer
-    for entry in and2.silent:
-        for edge in ("rise", "fall"):
-            entry[edge] = entry[edge] * 7
-    for arc in and2.arcs:
-        for tables in arc.tables.values():
-            for kind in tables:
-                tables[kind] = [row * 7 for row in tables[kind]] * 7
+    widen(and2)
     path = tmp_path / "and2.lib"
     write_liberty(path, corner, [and2], {"sg13g2_and2_1": 1.0})
     pin = libread.read(path).child("cell", "sg13g2_and2_1").child("pin", "A")
@@ -68,16 +62,7 @@ def test_silent_energy_in_liberty(and2, corner, tmp_path):
 @pytest.fixture(scope="module")
 def pair(corner, tmp_path_factory):
     folder = tmp_path_factory.mktemp("pair")
-    netlist = folder / "rosum_case_pair.spice"
-    netlist.write_text("\n".join([
-        "* two kit inverters in series, so that an edge of A switches Y and Z",
-        f".include {EXTRACTED / 'sg13g2_inv_1.spice'}",
-        ".subckt rosum_case_pair A Y Z VDD VSS",
-        "X1 Y A VDD VSS sg13g2_inv_1",
-        "X2 Z Y VDD VSS sg13g2_inv_1",
-        ".ends rosum_case_pair",
-        "",
-    ]))
+    netlist = pair_netlist(folder)
     cell = cell_logic("rosum_case_pair", ["A"], {"Y": "!A", "Z": "A"}, ["A", "Y", "Z", "VDD", "VSS"])
     single = cell_logic("sg13g2_inv_1", ["A"], {"Y": "!A"}, ["A", "Y", "VDD", "VSS"])
     results = run([cell, single], {cell.name: netlist, single.name: EXTRACTED / "sg13g2_inv_1.spice"},

@@ -14,6 +14,7 @@ from rosum.char.liberty import write_liberty
 from rosum.char.logic import CellLogic, CharError, cell_logic
 from rosum.char.sequence import (LIMIT, SPACING, book, check_wave, compare, edge_circuit, leakage, main,
                                   slot_energies, walk)
+from stand_ins import pair_netlist, widen
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "char"
@@ -234,31 +235,11 @@ def test_cell_absent(tmp_path, capsys):
 # ---- real runs --------------------------------------------------------------
 # characterised at the datasheet point only, as in tests/test_char_run.py
 
-def widen(result):
-    """A one-point run fills one entry of each table, so it is copied over the writer's grid."""
-    for entry in result.silent:
-        for edge in ("rise", "fall"):
-            entry[edge] = entry[edge] * 7
-    for arc in result.arcs:
-        for tables in arc.tables.values():
-            for kind in tables:
-                tables[kind] = [row * 7 for row in tables[kind]] * 7
-
-
 @pytest.fixture(scope="module")
 def characterised(tmp_path_factory):
     folder = tmp_path_factory.mktemp("sequence")
     corner = load_corners(ROOT / "signoff" / "rosum.limits.toml", ["typ_1p20V_25C"])[0]
-    pair = folder / "rosum_case_pair.spice"
-    pair.write_text("\n".join([
-        "* two kit inverters in series, so that an edge of A switches Y and Z",
-        f".include {EXTRACTED / 'sg13g2_inv_1.spice'}",
-        ".subckt rosum_case_pair A Y Z VDD VSS",
-        "X1 Y A VDD VSS sg13g2_inv_1",
-        "X2 Z Y VDD VSS sg13g2_inv_1",
-        ".ends rosum_case_pair",
-        "",
-    ]))
+    pair = pair_netlist(folder)
 
     # Y rather than A drives the AND, so that B moves the delay of Y. With A on both
     # gates the two states of A to Y tie in delay and the probes may part them anyway.

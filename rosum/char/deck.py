@@ -74,20 +74,24 @@ def _settled(name, rising, vdd):
     return f"v({name.lower()}) < {_number((1 - SETTLED) * vdd)}"
 
 
-def timing_deck(title, cell, ports, netlist, corner, pin, output, side, points, others=()):
-    """output None runs edges that switch no output; others: (name, sense) of the other outputs that switch."""
-    kit = pdk_root()
-    vdd = corner.vdd
-    lines = [
+def header(title, cell, ports, netlist, corner):
+    """Title, models, the cell and its supplies, common to every deck."""
+    return [
         f"* {title}",
-        f".lib {kit}/libs.tech/ngspice/models/cornerMOSlv.lib {corner.models}",
+        f".lib {pdk_root()}/libs.tech/ngspice/models/cornerMOSlv.lib {corner.models}",
         f".temp {_number(corner.temp)}",
         f".include {netlist}",
         "",
         f"xdut {' '.join(port.lower() for port in ports)} {cell.name}",
-        f"{SUPPLY} vdd 0 {_number(vdd)}",
+        f"{SUPPLY} vdd 0 {_number(corner.vdd)}",
         "vvss vss 0 0",
     ]
+
+
+def timing_deck(title, cell, ports, netlist, corner, pin, output, side, points, others=()):
+    """output None runs edges that switch no output; others: (name, sense) of the other outputs that switch."""
+    vdd = corner.vdd
+    lines = header(title, cell, ports, netlist, corner)
     for name in cell.inputs:
         if name == pin:
             continue

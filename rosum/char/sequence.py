@@ -12,7 +12,7 @@ from pathlib import Path
 from .. import library
 from . import libread
 from .corners import DATASHEET, SETTLED, load_corners
-from .deck import MAX_STEPS, START, SUPPLY, Point, pdk_root, ramp, spiceinit
+from .deck import MAX_STEPS, START, SUPPLY, Point, header, ramp, spiceinit
 from .logic import CharError, cell_logic, load_library, state_text
 from .measure import read_wave
 from .netlist import check_ports, subckt_ports
@@ -316,18 +316,8 @@ def _number(value):
 
 
 def sequence_deck(title, cell, ports, netlist, corner, events, slew, loads, stop):
-    kit = pdk_root()
     vdd = corner.vdd
-    lines = [
-        f"* {title}",
-        f".lib {kit}/libs.tech/ngspice/models/cornerMOSlv.lib {corner.models}",
-        f".temp {_number(corner.temp)}",
-        f".include {netlist}",
-        "",
-        f"xdut {' '.join(port.lower() for port in ports)} {cell.name}",
-        f"{SUPPLY} vdd 0 {_number(vdd)}",
-        "vvss vss 0 0",
-    ]
+    lines = header(title, cell, ports, netlist, corner)
     for pin in cell.inputs:
         pairs = [(0.0, vdd * events[0].before[pin])]
         for event in events:

@@ -1,0 +1,33 @@
+# ----------------------------------------------------------------------------
+# stand_ins.py   kit-cell stand-ins for the characteriser run tests
+# ----------------------------------------------------------------------------
+
+from pathlib import Path
+
+EXTRACTED = Path(__file__).resolve().parents[1] / "build" / "extracted"
+
+
+def pair_netlist(folder):
+    """Two kit inverters in series, so that an edge of A switches Y and Z."""
+    path = folder / "rosum_case_pair.spice"
+    path.write_text("\n".join([
+        "* two kit inverters in series, so that an edge of A switches Y and Z",
+        f".include {EXTRACTED / 'sg13g2_inv_1.spice'}",
+        ".subckt rosum_case_pair A Y Z VDD VSS",
+        "X1 Y A VDD VSS sg13g2_inv_1",
+        "X2 Z Y VDD VSS sg13g2_inv_1",
+        ".ends rosum_case_pair",
+        "",
+    ]))
+    return path
+
+
+def widen(result):
+    """A one-point run fills one entry of each table, so it is copied over the writer's grid."""
+    for entry in result.silent:
+        for edge in ("rise", "fall"):
+            entry[edge] = entry[edge] * 7
+    for arc in result.arcs:
+        for tables in arc.tables.values():
+            for kind in tables:
+                tables[kind] = [row * 7 for row in tables[kind]] * 7
