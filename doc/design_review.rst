@@ -203,3 +203,92 @@ The cases are listed below.
      - The vector-sequence comparison of DR-9, with a sequence that contains
        an event switching both outputs
      - Not yet (rosum_lcafa2_1)
+
+4. Cases from a third reading
+=============================
+
+The plan was changed after rosum_lcafa2_1 could not be drawn within 14 sites.
+Widths became targets (Section 3.4 of "rosum architecture"), internal
+diffusions may carry one contact (Section 3.3), and the lpaa16 study runs with
+the cell as drawn (Section 6.2). A third reading, with only the specification
+and the plan at hand, worked cases through that change and gave five more. The
+plan was changed again as the fix column says, in Sections 3.4, 6.2 and 8 of
+"rosum architecture".
+
+The cases are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 7 27 16 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Test exists
+   * - DR-11
+     - The flow buffers every port during global placement. In allcells it
+       placed 4 sg13g2_buf_1 cells of 29.03 um2 in all, one on each port that
+       is not a clock. lpaa16 has 50 ports, so each of the two designs gains
+       about 363 um2. With rosum_lcafa2_1 at 15 sites the mapped ratio is
+       1.074 and misses the target, yet the placed ratio comes to 1.046 and
+       is printed as met.
+     - high
+     - DONT_BUFFER_PORTS is set to 1 in both flows, so no port buffer enters
+       the area of either design (Section 6.2).
+     - A test in the lpaa16 study that finds no port buffer in the placed
+       netlist of either design, and the area ratio printed from cell areas
+     - Not yet (lpaa16 study)
+   * - DR-12
+     - With rosum_lcafa2_1 at 14 sites the mapped ratio is 1.0494, which is
+       0.37 um2 under 1.05. The plan allowed one sg13g2_buf_1 of 7.26 um2 on
+       cin, and that buffer raises the ratio to 1.062. The target is then
+       missed at the very width it was set for.
+     - medium
+     - No buffer is added to cin by hand. The flow buffers it in the same way
+       in both designs (Section 6.2).
+     - The area test of DR-11
+     - Not yet (lpaa16 study)
+   * - DR-13
+     - If a missed width target were kept only as a pending row, release 1
+       could never be cut while rosum_xor2tg_1 stays at 10 sites against a
+       target of 9. The only way out would be to delete the row, which hides
+       the miss.
+     - medium
+     - Each width target is a [[spec]] row on the figure CELL.area_um2 and
+       stays pending while it is missed. After three recorded attempts it may
+       stand at a release, but only through the out_of_reach entry of
+       sign-off (Section 3.4).
+     - The spec check of sign-off on the area rows of rosum_xor2tg_1,
+       rosum_lcafa2_1 and rosum_fa_1
+     - Yes (spec rows; rosum_fa_1 not drawn, row pending)
+   * - DR-14
+     - The 15 minutes of characterisation in the budget counted the 5,900
+       transients of one corner only. Release 3 needs about 11,200 transients
+       for two corners, from a measured 102 for each group and corner. They
+       take 9.4 to 28 minutes on 2 cores, and CI then takes 43 to 62 minutes
+       against its limit of 60.
+     - medium
+     - The characterisation row is restated for both corners. Release 2 is
+       planned against the CPU seconds that the characteriser prints for the
+       first cell of 20 transistors (Section 8).
+     - The transient counts and CPU seconds printed by the characteriser for
+       rosum_lcafa2_1, and the CI time recorded in the README
+     - Yes (characteriser counts; README)
+   * - DR-15
+     - The plan said that the 9-transistor LCAFA2 of "Design of Low-Cost
+       Approximate CMOS Full Adders" would give about 0.8 times the area of
+       the baseline. At the density of the kit that cell takes about 8 sites,
+       which gives 0.9 times, so the stated cost of the circuit rules was too
+       large.
+     - low
+     - The figure is restated as about 0.9 times (Section 6.2).
+     - The comparison printed by the lpaa16 study
+     - Not yet (lpaa16 study)
+
+The review also reported three cases that did not fail, namely that one
+contact on an internal node adds at most about 25 ohm, under 0.8 % of the load
+slope of the output of rosum_xor2tg_1, that a gate contact on the channel track
+at y = 1.68 keeps 0.30 um from the PMOS Activ against the 0.14 um that Cnt.e
+requires, and that the change eases no requirement of the specification.

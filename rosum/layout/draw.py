@@ -265,8 +265,13 @@ def _contact_column(geometry, rules, column, row):
     if top - bottom < size - 1e-9:
         cell.fail(f"{row} diffusion of column {index}", "leaves no room for a contact")
     count = int((top - bottom - size) / (size + space) + 1e-9) + 1
+    pack, caps, asked = cell.fills.get((row, index), ("center", "end", None))
+    if asked is not None:
+        if asked > count:
+            cell.fail(f"{row} diffusion of column {index}",
+                      f"holds {count} contacts, not the {asked} asked for")
+        count = asked
     length = count * size + (count - 1) * space
-    pack, caps = cell.fills.get((row, index), ("center", "end"))
     start = {"low": bottom, "high": top - length,
              "center": geometry.snap((bottom + top - length) / 2)}[pack]
 

@@ -46,7 +46,7 @@ class Cell:
     nets: set = field(default_factory=set)
     shift: float = None
     places: dict = field(default_factory=dict)      # (row, column) -> "channel" or "rail"
-    fills: dict = field(default_factory=dict)       # (row, column) -> (pack, caps)
+    fills: dict = field(default_factory=dict)       # (row, column) -> (pack, caps, count)
 
     def fail(self, item, message):
         raise DescriptionError(f"{self.name}: {item}: {message}")
@@ -99,7 +99,7 @@ def parse(data, path=None):
     nets |= SUPPLIES | set(pins)
     widths = _widths(data.get("widths", {}), columns, fail)
     places = _places(data.get("place", {}), columns, fail)
-    fills = _fills(data.get("fill", {}), columns, fail)
+    fills = _fills(data.get("fill", {}), columns, pins, fail)
     for index, extra in data.get("space", {}).items():
         if not isinstance(index, int) or not 0 < index < len(columns):
             fail(f"space {index}", "not a column after the first")
@@ -221,17 +221,36 @@ def _places(table, columns, fail):
     return places
 
 
-def _fills(table, columns, fail):
-    """Contact column options of diffusions: packing and Metal1 end caps."""
+def _fills(table, columns, pins, fail):
+    """Contact column options of diffusions: packing, Metal1 end caps, count.
+
+    A count below a full column is allowed on internal nodes only. A node
+    that joins an output or a supply keeps the full column.
+    """
     entries = _keyed(table, columns, "diff", "fill", fail)
     fills = {}
     for key, (label, value) in entries.items():
         words = value.split() if isinstance(value, str) else [None]
-        if any(w not in PACKS + CAPS for w in words):
-            fail(label, f"words must be from {', '.join(PACKS + CAPS)}, not {value!r}")
+        counts = [w for w in words if isinstance(w, str) and w.isdigit()]
+        if any(w not in PACKS + CAPS + tuple(counts) for w in words) or len(counts) > 1:
+            fail(label, f"words must be from {', '.join(PACKS + CAPS)} and at most one "
+                        f"contact count, not {value!r}")
+        count = int(counts[0]) if counts else None
+        if count == 0:
+            fail(label, "a contacted diffusion needs at least one contact")
+        if count is not None:
+            rows = [key[0]] if isinstance(key, tuple) else list(ROWS)
+            for row in rows:
+                for column in columns:
+                    if isinstance(key, tuple) and column.index != key[1]:
+                        continue
+                    net = column.nets[row]
+                    if column.kind == "diff" and (net in SUPPLIES or net in pins):
+                        fail(label, f"{net} joins {'a supply' if net in SUPPLIES else 'a pin'} "
+                                    f"and keeps a full contact column")
         pack = next((w for w in words if w in PACKS), "center")
         caps = next((w for w in words if w in CAPS), "end")
-        fills[key] = (pack, caps)
+        fills[key] = (pack, caps, count)
     return fills
 
 
