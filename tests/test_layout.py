@@ -337,3 +337,48 @@ def test_levels(rules):
 
 def test_device_limits(rules):
     assert device_limits(rules) == {"n": pytest.approx((0.48, 1.44)), "p": pytest.approx((2.06, 3.30))}
+
+
+# ---- contact counts on internal nodes ---------------------------------------
+
+LCAFA2 = ROOT / "cells" / "rosum_lcafa2_1.py"
+LCAFA2_CELL = runpy.run_path(str(LCAFA2))["CELL"]
+
+
+def lcafa2_with_fill(key, value):
+    data = copy.deepcopy(LCAFA2_CELL)
+    data["fill"][key] = value
+    return stick.parse(data, LCAFA2)
+
+
+def test_internal_node_count(rules):
+    """The r node of the XNOR takes one contact where two would fit."""
+    geometry = build_cell(stick.load_cell(LCAFA2), rules)
+    assert contacts_at(geometry, 9, 0.48, 1.03) == 1
+    assert contacts_at(geometry, 7, 0.48, 1.03) == 1
+    full = build_cell(lcafa2_with_fill("p:18", "2"), rules)
+    assert contacts_at(full, 18, 2.06, 3.06) == 2
+
+
+# A 1.00 um PMOS holds three contacts, so three is the most a count may ask.
+def test_count_past_room(rules):
+    build_cell(lcafa2_with_fill("p:18", "3"), rules)
+    with pytest.raises(stick.DescriptionError,
+                       match=r"^rosum_lcafa2_1: p diffusion of column 18: holds 3 contacts, "
+                             r"not the 4 asked for"):
+        build_cell(lcafa2_with_fill("p:18", "4"), rules)
+
+
+COUNT_FAULTS = {
+    "supply": ("n:7", "1", "fill n:7", "VSS joins a supply and keeps a full contact column"),
+    "output pin": ("p:16", "1", "fill p:16", "SUM joins a pin and keeps a full contact column"),
+    "zero": ("n:9", "0", "fill n:9", "needs at least one contact"),
+    "two counts": ("n:9", "1 2", "fill n:9", "at most one contact count"),
+}
+
+
+@pytest.mark.parametrize("key, value, item, message", COUNT_FAULTS.values(), ids=COUNT_FAULTS.keys())
+def test_count_faults(key, value, item, message):
+    with pytest.raises(stick.DescriptionError,
+                       match=f"^rosum_lcafa2_1: {re.escape(item)}: .*{message}"):
+        lcafa2_with_fill(key, value)

@@ -22,11 +22,20 @@ def library_cells():
 # ---- drawn cells ------------------------------------------------------------
 
 def test_drawn_cells_match_enumerator(tmp_path):
-    # no LCAFA cell is drawn yet, which signoff/pending says; each one drawn is run here
-    for cell in simulate.drawn(library_cells()):
+    drawn = simulate.drawn(library_cells())
+    assert "rosum_lcafa2_1" in drawn
+    for cell in drawn:
         name = simulate.CELLS[cell]
         enumerated = metrics.enumerate_cell(name, metrics.CELLS[name])
         assert simulate.mismatches(VERILOG, cell, enumerated, tmp_path) == []
+
+
+# A second form of the LCAFA2 sum, written apart from equations 6 and 7.
+def test_lcafa2_second_form(tmp_path):
+    simulated = simulate.outputs(VERILOG, "rosum_lcafa2_1", tmp_path)
+    for vector, (sum_bit, carry) in enumerate(simulated):
+        a, b, c = vector & 1, (vector >> 1) & 1, (vector >> 2) & 1
+        assert (sum_bit, carry) == (b ^ (a | c), c), f"C B A = {c}{b}{a}"
 
 
 def test_every_enumerated_cell_is_a_library_name():

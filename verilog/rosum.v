@@ -6,6 +6,32 @@
 
 `timescale 1ns / 1ps
 
+module rosum_lcafa2_1 (
+    input  A,
+    input  B,
+    input  C,
+    output SUM,
+    output COUT
+);
+
+    assign SUM = (A ^ B) & !C | !B & C;
+    assign COUT = C;
+
+    specify
+        if (B == 1'b0 && C == 1'b0) (A => SUM) = (0.2557, 0.291);
+        if (B == 1'b1 && C == 1'b0) (A => SUM) = (0.3302, 0.2665);
+        if (A == 1'b0 && C == 1'b0) (B => SUM) = (0.3769, 0.3312);
+        if (A == 1'b0 && C == 1'b1) (B => SUM) = (0.2537, 0.1929);
+        if (A == 1'b1 && C == 1'b0) (B => SUM) = (0.3168, 0.3401);
+        if (A == 1'b1 && C == 1'b1) (B => SUM) = (0.2509, 0.1943);
+        if (A == 1'b0 && B == 1'b0) (C => SUM) = (0.2084, 0.2217);
+        if ((A == 1'b0 && B == 1'b0) || (A == 1'b0 && B == 1'b1)) (C => COUT) = (0.1612, 0.1592);
+        if (A == 1'b0 && B == 1'b1) (C => SUM) = (0.2697, 0.154);
+        if ((A == 1'b1 && B == 1'b0) || (A == 1'b1 && B == 1'b1)) (C => COUT) = (0.1574, 0.1535);
+    endspecify
+
+endmodule
+
 module rosum_xor2tg_1 (
     input  A,
     input  B,

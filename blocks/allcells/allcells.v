@@ -6,7 +6,9 @@ module allcells (
     input        clk,
     input        rst_n,
     input  [1:0] xor2tg_d,
-    output       xor2tg_q
+    output       xor2tg_q,
+    input  [2:0] lcafa2_d,
+    output [1:0] lcafa2_q
 );
 
     // ---- rosum_xor2tg_1 ------------------------------------------------------
@@ -20,5 +22,21 @@ module allcells (
     rosum_xor2tg_1 u_xor2tg (.A(xor2tg_in[0]), .B(xor2tg_in[1]), .X(xor2tg_x));
 
     sg13g2_dfrbp_1 u_xor2tg_x (.CLK(clk), .RESET_B(rst_n), .D(xor2tg_x), .Q(xor2tg_q), .Q_N());
+
+    // ---- rosum_lcafa2_1 ------------------------------------------------------
+
+    wire [2:0] lcafa2_in;
+    wire       lcafa2_sum;
+    wire       lcafa2_cout;
+
+    sg13g2_dfrbp_1 u_lcafa2_a (.CLK(clk), .RESET_B(rst_n), .D(lcafa2_d[0]), .Q(lcafa2_in[0]), .Q_N());
+    sg13g2_dfrbp_1 u_lcafa2_b (.CLK(clk), .RESET_B(rst_n), .D(lcafa2_d[1]), .Q(lcafa2_in[1]), .Q_N());
+    sg13g2_dfrbp_1 u_lcafa2_c (.CLK(clk), .RESET_B(rst_n), .D(lcafa2_d[2]), .Q(lcafa2_in[2]), .Q_N());
+
+    rosum_lcafa2_1 u_lcafa2 (.A(lcafa2_in[0]), .B(lcafa2_in[1]), .C(lcafa2_in[2]),
+                             .SUM(lcafa2_sum), .COUT(lcafa2_cout));
+
+    sg13g2_dfrbp_1 u_lcafa2_sum  (.CLK(clk), .RESET_B(rst_n), .D(lcafa2_sum), .Q(lcafa2_q[0]), .Q_N());
+    sg13g2_dfrbp_1 u_lcafa2_cout (.CLK(clk), .RESET_B(rst_n), .D(lcafa2_cout), .Q(lcafa2_q[1]), .Q_N());
 
 endmodule

@@ -1,0 +1,123 @@
+# rosum_lcafa2_1.lef, written by python -m rosum.layout from the cell's stick description.
+# Do not edit: rebuild with the generator.
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO rosum_lcafa2_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN rosum_lcafa2_1 0 0 ;
+  SIZE 8.640 BY 3.780 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.3614 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.295 1.535 2.505 2.245 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1625 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.375 1.115 0.585 1.825 ;
+    END
+  END B
+  PIN C
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.4069 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 7.095 0.695 7.305 1.490 ;
+    END
+  END C
+  PIN SUM
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.8526 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 5.645 0.785 5.875 2.995 ;
+        RECT 5.680 2.995 5.840 3.030 ;
+    END
+  END SUM
+  PIN COUT
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.6324 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 8.045 0.785 8.275 2.995 ;
+        RECT 8.055 0.770 8.215 0.785 ;
+        RECT 8.055 2.995 8.215 3.090 ;
+    END
+  END COUT
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 3.560 8.640 4.000 ;
+        RECT 0.180 2.110 0.340 3.560 ;
+        RECT 1.310 2.180 1.470 3.560 ;
+        RECT 2.685 2.180 2.845 3.560 ;
+        RECT 4.415 2.180 4.575 3.560 ;
+        RECT 7.545 2.520 7.705 3.560 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 8.640 0.220 ;
+        RECT 0.180 0.220 0.340 0.885 ;
+        RECT 2.685 0.220 2.845 0.885 ;
+        RECT 3.905 0.220 4.065 0.885 ;
+        RECT 7.545 0.220 7.705 0.995 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.750 3.220 1.010 3.380 ;
+      RECT 0.800 0.625 0.960 3.220 ;
+      RECT 1.310 0.625 1.470 1.065 ;
+      RECT 1.310 1.065 3.100 1.225 ;
+      RECT 1.820 1.225 1.980 2.880 ;
+      RECT 2.940 1.225 3.100 1.405 ;
+      RECT 2.940 1.405 4.880 1.565 ;
+      RECT 3.395 0.625 3.555 1.065 ;
+      RECT 3.395 1.065 4.575 1.225 ;
+      RECT 3.905 1.745 5.220 1.905 ;
+      RECT 3.905 1.905 4.065 2.880 ;
+      RECT 4.415 0.625 4.575 1.065 ;
+      RECT 5.060 0.735 5.220 1.745 ;
+      RECT 5.060 1.905 5.220 2.880 ;
+      RECT 5.320 0.400 5.580 0.440 ;
+      RECT 5.320 0.440 6.915 0.560 ;
+      RECT 5.370 0.560 6.915 0.600 ;
+      RECT 6.245 1.160 6.405 3.220 ;
+      RECT 6.245 3.220 6.595 3.380 ;
+      RECT 6.645 2.020 6.915 2.180 ;
+      RECT 6.755 0.600 6.915 1.700 ;
+      RECT 6.755 1.700 7.860 1.860 ;
+      RECT 6.755 1.860 6.915 2.020 ;
+      RECT 6.755 2.180 6.915 3.010 ;
+      RECT 7.700 1.650 7.860 1.700 ;
+      RECT 7.700 1.860 7.860 1.910 ;
+  END
+END rosum_lcafa2_1
+
+END LIBRARY
