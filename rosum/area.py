@@ -133,6 +133,9 @@ def sites_of(path, cell, width, height):
 # ---- check ------------------------------------------------------------------
 
 def check(config=CONFIG_PATH, lef_dir=LEF_DIR):
+    if not Path(lef_dir).is_dir():
+        raise AreaError(f"{lef_dir}: LEF folder not found")
+
     results = []
     for row, cell, limit in area_rows(config):
         path = Path(lef_dir) / f"{cell}.lef"

@@ -115,7 +115,12 @@ def test_config_missing(tmp_path):
 
 def test_command_line(tmp_path, capsys):
     assert area.main([]) == 0
-    assert [line.split()[-1] for line in capsys.readouterr().out.splitlines()[1:]] == \
-        ["missed", "missed", "layout)"]
+    rows = [line.split() for line in capsys.readouterr().out.splitlines()[1:]]
+    assert [row[:6] for row in rows] == [
+        ["rosum_xor2tg_1_area", "rosum_xor2tg_1", "10", "18.1440", "16.3296", "missed"],
+        ["rosum_lcafa2_1_area", "rosum_lcafa2_1", "18", "32.6592", "25.4016", "missed"],
+        ["rosum_fa_1_area", "rosum_fa_1", "-", "-", "32.6592", "missed"]]
     assert area.main(["--config", str(tmp_path / "signoff.toml")]) == 1
-    assert "not found" in capsys.readouterr().err
+    assert "sign-off configuration not found" in capsys.readouterr().err
+    assert area.main(["--lef", str(tmp_path / "lef")]) == 1
+    assert "LEF folder not found" in capsys.readouterr().err

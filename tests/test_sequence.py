@@ -306,3 +306,20 @@ def test_fanout_edge_alone(characterised, capsys):
     assert found, "no line for A rise when !B"
     simulated, booked = (float(value) * FJ for value in found.groups())
     assert compare(simulated, booked) == []
+
+
+# ---- rosum_lcafa2_1 ------------------------------------------------------------
+# The committed typical Liberty against the netlist that signoff extract wrote
+# (DR-9 and DR-10). C rising with A and B low switches SUM and COUT at once,
+# and A with C high switches nothing.
+
+def test_lcafa2_sequence(tmp_path, capsys):
+    netlist = ROOT / "build" / "extracted" / "rosum_lcafa2_1.spice"
+    assert netlist.is_file(), f"{netlist} is missing: run `make`"
+    status, output = run(capsys, "rosum_lcafa2_1", "--lib", str(ROOT / "lib" / "rosum_typ_1p20V_25C.lib"),
+                         "--netlist", str(netlist), "--work", str(tmp_path))
+    print(output.out + output.err)
+    assert status == 0, output.out + output.err
+    assert "events: 4 switch no output, 16 switch one output, 4 switch 2 outputs at once\n" in output.out
+    assert re.search(r"  7  12\.050  C rise when !A&!B        SUM rise COUT rise", output.out)
+    assert "sequence energy: PASS\n" in output.out
