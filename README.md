@@ -4,7 +4,7 @@
 
 rosum is a library of standard cells for IHP SG13G2 that abut and route with sg13g2_stdcell. It uses the same 3.78 um template and 0.48 um site, with rails and pins on Metal1. The central cells are the low-cost approximate full adders LCAFA1 to LCAFA4 of "Design of Low-Cost Approximate CMOS Full Adders" (Yan et al., ISCAS 2023), in which transmission gates are steered by the carry input and its complement. Exact full adders, an XOR, a half adder and a majority cell are placed beside them, so that an exact bit can be replaced by an approximate one cell for cell.
 
-Every cell is generated in Python with klayout.db from one rule table (tech/sg13g2_rules.toml). No PCell and no kit cell is used. A finger may be as wide as the kit's own (PMOS 1.12 um with Activ from 2.06 to 3.18 um, NMOS 0.74 to 0.88 um), and the template leaves room for 1.24 um PMOS and 0.96 um NMOS. A wider finger stops the generator with a message that names the cell, the device and the room left. Every source and drain carries a column of contacts that fills it at the Cnt.a and Cnt.b pitch.
+Every cell is generated in Python with klayout.db from one rule table (tech/sg13g2_rules.toml). No PCell and no kit cell is used. A finger may be as wide as the kit's own (PMOS 1.12 um with Activ from 2.06 to 3.18 um, NMOS 0.74 to 0.88 um), and the template leaves room for 1.24 um PMOS and 0.96 um NMOS. A wider finger stops the generator with a message that names the cell, the device and the room left. A source or drain that joins an output or a supply carries a column of contacts that fills it at the Cnt.a and Cnt.b pitch. An internal node may carry fewer, down to one, set by a count in the description's fill entry, so that Metal1 can pass over the rest of its diffusion. A count on an output or supply node, or one larger than the diffusion holds, stops the generator with a message that names the cell.
 
 ## 2. Set-up
 
@@ -20,6 +20,8 @@ The whole set-up is two commands, run from the repository's root with PDK_ROOT p
 The project needs the `signoff` command installed on the machine. `make test` runs `signoff run signoff/rosum.toml`, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending, which is the one list of what is not met. `make test` passes on OPEN, but a release is cut only with SIGNOFF PASS and an empty list. SIGNOFF FAIL makes `make test` fail, as a failing pytest test does.
 
 CI runs `bash .ci/run` in a fresh clone. Its latest run, on 2026-12-19 on a machine of 8 cores, took 3 min 4 s, of which the allcells flow took 96 s. It ended SIGNOFF PASS, with lock, drc, abutment, lvs, pex, lef, original, routed, logic, liberty, arcs, spec, rebuilt and faults passing, and goals not applicable because no goal has a bound. signoff/pending still lists every cell, fault, test and study of the specification that is not built, so no release is cut. The script installs pytest (and make or patch where they are missing), stops with a message that names any missing tool or kit, and then runs `make test`.
+
+The faults check plants each fault of the specification in a copy of the project and holds the named check to failing on it. tests/faults/lcafa2_swap_ab.patch swaps pins A and B in the layout description of rosum_lcafa2_1, and tests/faults/lcafa2_swap_c.patch swaps the C and Cn gate nets of the transmission gate that passes X. Each has one entry that must fail lvs and one that must fail logic, and each entry rebuilds the GDS of that cell alone with `python3 -m rosum.layout rosum_lcafa2_1`, because `signoff extract` stops on the LVS mismatch. tests/faults/metrics_swap_weights.patch swaps the weights of Sum and Cout in the enumerator and must fail the paper comparison. All five were caught in the `signoff run --only faults` of 2026-12-20.
 
 ## 4. Tools
 
@@ -40,24 +42,35 @@ The tools that the project needs are listed below.
 
 ## 5. Cells
 
-The cells built so far are listed below. Width and transistor count are printed by `python3 -m rosum.layout`, and the area is the figure rosum_xor2tg_1.area_um2 of `signoff run signoff/rosum.toml`, both from the run of 2026-12-19 that produced the committed LEF.
+The cells built so far are listed below. Width and transistor count are printed by `python3 -m rosum.layout`, and the area is the figure CELL.area_um2 of the lvs check of `signoff run signoff/rosum.toml`, both from the runs of 2026-12-20 that produced the committed LEF. The width targets are 9 sites for rosum_xor2tg_1 and 14 for rosum_lcafa2_1, and both are missed (signoff/pending).
 
-| Cell | Function | Width (sites) | Width (um) | Area (um2) | Transistors |
-|---|---|---|---|---|---|
-| rosum_xor2tg_1 | X = A ^ B | 10 | 4.80 | 18.14 | 10 |
+| Cell | Function | Width (sites) | Width (um) | Area (um2) | Transistors | Paper's transistors |
+|---|---|---|---|---|---|---|
+| rosum_xor2tg_1 | X = A ^ B | 10 | 4.80 | 18.14 | 10 | none |
+| rosum_lcafa2_1 | SUM = (A ^ B) !C + !B C, COUT = C | 18 | 8.64 | 32.66 | 20 | 9 |
+
+The sign-off spec check reads the area of a cell at its GDS bounding box, which takes in the NWell past the cell edges (23.18 um2 for rosum_xor2tg_1), so the width rows can't pass there at any width. `python3 -m rosum.area` stands in. It reads SIZE from each LEF abstract and prints every width row as met or missed, and tests/test_area.py holds the misses to the list in tests/cases/area_misses.toml.
 
 The figures below are read from the committed Liberty files and, for sg13g2_xor2_1, from the kit's Liberty files of the same corners. The delay and output slew are the worst of all timing groups at the datasheet point (input slew 96.6 ps, load 23.4 fF). The energy is rise_power plus fall_power of one group at that point, given as the range over the groups, and each library books it by its own characteriser.
 
-| Cell | Corner | Worst delay (ps) | Worst slew (ps) | Energy (fJ) | Leakage (pW) | A, B capacitance (fF) |
+| Cell | Corner | Worst delay (ps) | Worst slew (ps) | Energy (fJ) | Leakage (pW) | Input capacitance (fF) |
 |---|---|---|---|---|---|---|
-| rosum_xor2tg_1 | typ_1p20V_25C | 204.8 | 222.7 | 9.3 to 22.7 | 227 | 3.4, 4.9 |
-| sg13g2_xor2_1 | typ_1p20V_25C | 241.8 | 219.6 | 8.2 to 15.6 | 185 | 5.7, 5.1 |
-| rosum_xor2tg_1 | slow_1p08V_125C | 309.5 | 344.1 | 7.7 to 18.7 | 1549 | 3.3, 4.7 |
-| sg13g2_xor2_1 | slow_1p08V_125C | 362.1 | 338.6 | 6.8 to 12.5 | 862 | 5.3, 4.8 |
+| rosum_xor2tg_1 | typ_1p20V_25C | 204.8 | 222.7 | 9.3 to 22.7 | 227 | A 3.4, B 4.9 |
+| sg13g2_xor2_1 | typ_1p20V_25C | 241.8 | 219.6 | 8.2 to 15.6 | 185 | A 5.7, B 5.1 |
+| rosum_lcafa2_1 | typ_1p20V_25C | 376.9 | 410.6 | 8.1 to 29.9 | 298 | A 4.0, B 2.3, C 4.9 |
+| rosum_xor2tg_1 | slow_1p08V_125C | 309.5 | 344.1 | 7.7 to 18.7 | 1549 | A 3.3, B 4.7 |
+| sg13g2_xor2_1 | slow_1p08V_125C | 362.1 | 338.6 | 6.8 to 12.5 | 862 | A 5.3, B 4.8 |
+| rosum_lcafa2_1 | slow_1p08V_125C | 583.6 | 642.2 | 6.7 to 24.4 | 1829 | A 3.8, B 2.3, C 4.8 |
+
+The rosum_lcafa2_1 figures were read from the Liberty files characterised on 2026-12-20, which the committed ones equal. Its worst delay is that of B to SUM with A and C low, where the XNOR's series PMOS pair pulls X up through the transmission gate.
 
 rosum_xor2tg_1 passes A through two inverters (An, Ab) and B through one (Bn). One transmission gate passes An while B is high and the other passes Ab while B is low, so every input pin reaches gates only and X is driven through one transmission gate from a static inverter. The transmission gates and the A and An inverters have the widths of sg13g2_inv_1 (NMOS 0.74 um, PMOS 1.12 um). The B inverter drives only the four gates of the pair and is 0.55 um and 0.84 um.
 
 The B inverter stands in a strip of its own with its supply at the left edge. The other eight transistors share one strip in the order An, TG1, X, TG2, Ab, An inverter, supply, A inverter, An. No supply strap lies between Bn and the transmission gates, so Bn reaches the PMOS gate of TG1 in poly over the channel and the NMOS gate of TG2 along the bottom lane, while B runs in poly from its own gate to the other two. An reaches TG1 along the top lane. The cell is 2 sites wider than sg13g2_xor2_1 (8 sites, 10 transistors) and 1 site wider than the first review asked, and its row in signoff/pending says what stands in the way.
+
+rosum_lcafa2_1 computes SUM = C ? !B : A ^ B. Its transmission gates are steered by C and Cn as in the paper: one passes Bn, the output of the B inverter, while C is high, and the other passes X while C is low. X = XNOR(A, Bn) = A ^ B comes from a NAND2 and an OAI21 on A and Bn, so pin B drives only the B inverter and every input pin reaches gates only. COUT is driven by an inverter on the internal Cn, which also steers the gates. The paper's cell has 9 transistors because it passes input pins into transmission-gate data nodes and drives its outputs through pass transistors. Under the circuit rules each data node has a static stage and COUT has its own inverter: the B inverter (2), the XNOR (10), the two transmission gates (4), the C inverter (2) and the COUT inverter (2) make the 20. The transmission gates are 0.74 um NMOS and 1.00 um PMOS, the COUT inverter has the widths of sg13g2_inv_1, and every other device is 0.55 um and 0.84 um, except the 0.70 um PMOS of the B inverter.
+
+The cell is laid out in four strips: the B inverter, the NAND with half of the OAI, the rest of the OAI with both transmission gates, and the C and COUT inverters. Bn runs in poly along the top of the cell, between the PMOS gate ends and the well tie, from a contact beside the B inverter to a contact beside the C-high gate, and the two Bn gates of the XNOR join it on the way. The XNOR keeps its NMOS against the rail, which leaves three Metal1 tracks in the channel for its internal nodes M and r, for X and for the A pin bar. The C inverter stands beside the transmission gates as the B inverter of rosum_xor2tg_1 does: C reaches both gates in poly with a step at SUM, and Cn reaches one gate in poly and the other along the bottom lane. Cn goes on through the channel to the COUT inverter at the right edge.
 
 ## 6. Characterisation
 
@@ -69,9 +82,9 @@ These probe runs also give the leakage of every input state, from the supply cur
 
 One ngspice process sweeps the 49 points of one group and one output edge. The input ramp has a breakpoint at every tenth of its length, and the largest time step is a tenth of the output transition expected at that load, interpolated from the probes. A run stops once the ramp is over and the output has passed 99 % of its swing, or after 100,000 steps. Energy drawn after the stop is not counted. A run that ends short of 99 % fails, as does any ngspice error, a missing or garbled waveform file or a netlist that lacks the cell. Each process runs with one thread, in its own folder under build/char/, and a pool runs as many processes as there are cores.
 
-An input edge that switches no output still draws supply energy. For each such side state the input pin gets an internal_power group with that state as its `when`, tabled over the 7 input slews from one run of each edge with every output at 1 fF. Where one input edge switches two outputs, the stop waits for both to settle, the charge taken by every rising load is subtracted, and each output's group books half of what is left, so that the two add up to one event. Both are exercised in tests/test_char_run.py, on sg13g2_and2_1 and on a pair of kit inverters in series. rosum_xor2tg_1 has neither kind of edge.
+An input edge that switches no output still draws supply energy. For each such side state the input pin gets an internal_power group with that state as its `when`, tabled over the 7 input slews from one run of each edge with every output at 1 fF. Where one input edge switches two outputs, the stop waits for both to settle, the charge taken by every rising load is subtracted, and each output's group books half of what is left, so that the two add up to one event. Both are exercised in tests/test_char_run.py, on sg13g2_and2_1 and on a pair of kit inverters in series. rosum_xor2tg_1 has neither kind of edge. rosum_lcafa2_1 has both: A with C high switches nothing, and C rising with A and B low switches SUM and COUT at once.
 
-`python3 -m rosum.char.sequence CELL --lib LIBERTY --netlist SPICE` runs one ngspice transient that takes every single-input edge of the cell once in each direction, 2 ns apart, at the datasheet slew with 23.4 fF on every output. It compares the supply energy with the sum booked from the Liberty (internal_power of each arc that switches, input-pin internal_power for edges that switch nothing, C VDD^2 for each rising output and the leakage of each state over its time) and fails beyond 10 %. tests/test_sequence.py runs it on sg13g2_and2_1, on two kit inverters in series and on a kit inverter driving sg13g2_and2_1, each characterised at the datasheet point. The ratios of Liberty to ngspice were 0.9981, 0.9956 and 0.9977 in a run of `pytest -k real_run` on this machine on 2026-12-19. Because the loads carry about three quarters of the total, a whole-sequence figure catches twice-booked energy of a two-output edge (13.8 % high on the inverter pair, in one development run on a copy of its Liberty with the pair's internal_power doubled, under the earlier Gray-code walk) but not a missing input-pin group. That case is an error of its own, raised when an edge that switches nothing has no group. The run on rosum_lcafa2_1 that DR-9 and DR-10 ask for waits for the cell (signoff/pending).
+`python3 -m rosum.char.sequence CELL --lib LIBERTY --netlist SPICE` runs one ngspice transient that takes every single-input edge of the cell once in each direction, 2 ns apart, at the datasheet slew with 23.4 fF on every output. It compares the supply energy with the sum booked from the Liberty (internal_power of each arc that switches, input-pin internal_power for edges that switch nothing, C VDD^2 for each rising output and the leakage of each state over its time) and fails beyond 10 %. tests/test_sequence.py runs it on sg13g2_and2_1, on two kit inverters in series and on a kit inverter driving sg13g2_and2_1, each characterised at the datasheet point. The ratios of Liberty to ngspice were 0.9981, 0.9956 and 0.9977 in a run of `pytest -k real_run` on this machine on 2026-12-19. Because the loads carry about three quarters of the total, a whole-sequence figure catches twice-booked energy of a two-output edge (13.8 % high on the inverter pair, in one development run on a copy of its Liberty with the pair's internal_power doubled, under the earlier Gray-code walk) but not a missing input-pin group. That case is an error of its own, raised when an edge that switches nothing has no group. The run on rosum_lcafa2_1 that DR-9 and DR-10 ask for is in tests/test_sequence.py, on the committed typical Liberty and the netlist that `signoff extract` writes. Its 24 edges hold 4 that switch no output and 4 that switch both outputs, and the ratio of Liberty to ngspice was 1.0044 in a run on this machine on 2026-12-20 (636.3 fJ simulated over 48 ns).
 
 The run counts are listed below, as printed by `python3 -m rosum.char` in the CI run named in Section 3.
 
@@ -136,7 +149,7 @@ rosum/metrics.py enumerates LCAFA1 to LCAFA4 over their 8 input vectors against 
 | LCAFA3 | 2/8 | 2/8 | 4 | 4/16 | 2 | 0.750 |
 | LCAFA4 | 0 | 2/8 | 2 | 2/16 | 2 | 0.500 |
 
-The paper's rows of Tables II and IV are kept in tests/fixtures/paper_tables.toml, and `python3 -m rosum.metrics --report doc/paper_comparison.rst` writes the comparison. The largest error distance by equation 1, with R = 2 Cout + Sum, is 2 for LCAFA2 and LCAFA3 against the 4 of Table IV, whose ED equals the count of wrong output bits. These two mismatches are listed with their reasons in tests/cases/paper_mismatches.toml, and tests/test_metrics.py fails when the mismatches found differ from that list. The sign-off fault metrics_swap_weights swaps the weights of Sum and Cout in a copy, which moves the largest distance of LCAFA1 and LCAFA4 to 1, and the comparison catches it. tests/test_simulate.py runs the Verilog model of each drawn LCAFA cell in Icarus over the 8 vectors and compares it with the enumerator. No LCAFA cell is drawn yet, so for now it runs only on the stand-in models of tests/cases/verilog/lcafa_case.v, where a wrong model is caught.
+The paper's rows of Tables II and IV are kept in tests/fixtures/paper_tables.toml, and `python3 -m rosum.metrics --report doc/paper_comparison.rst` writes the comparison. The largest error distance by equation 1, with R = 2 Cout + Sum, is 2 for LCAFA2 and LCAFA3 against the 4 of Table IV, whose ED equals the count of wrong output bits. These two mismatches are listed with their reasons in tests/cases/paper_mismatches.toml, and tests/test_metrics.py fails when the mismatches found differ from that list. The sign-off fault metrics_swap_weights swaps the weights of Sum and Cout in a copy, which moves the largest distance of LCAFA1 and LCAFA4 to 1, and the comparison catches it. tests/test_simulate.py runs the Verilog model of each drawn LCAFA cell in Icarus over the 8 vectors and compares it with the enumerator. It runs on rosum_lcafa2_1, the one LCAFA cell drawn so far, and on the stand-in models of tests/cases/verilog/lcafa_case.v, where a wrong model is caught. The same test also holds the model of rosum_lcafa2_1 to a second form of its sum, SUM = B ^ (A | C), written apart from the paper's equations.
 
 ## 9. Repository
 
