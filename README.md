@@ -19,7 +19,7 @@ The whole set-up is two commands, run from the repository's root with PDK_ROOT p
 
 The project needs the `signoff` command installed on the machine. `make test` runs `signoff run signoff/rosum.toml`, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending, which is the one list of what is not met. `make test` passes on OPEN, but a release is cut only with SIGNOFF PASS and an empty list. SIGNOFF FAIL makes `make test` fail, as a failing pytest test does.
 
-CI runs `bash .ci/run` in a fresh clone. Its latest run, on 2026-12-19 on a machine of 8 cores, took 3 min 4 s, of which the allcells flow took 96 s. It ended SIGNOFF PASS, with lock, drc, abutment, lvs, pex, lef, original, routed, logic, liberty, arcs, spec, rebuilt and faults passing, and goals not applicable because no goal has a bound. signoff/pending still lists every cell, fault, test and study of the specification that is not built, so no release is cut. The script installs pytest (and make or patch where they are missing), stops with a message that names any missing tool or kit, and then runs `make test`.
+CI runs `bash .ci/run` in a fresh clone. Its latest run, on 2026-12-20 on a machine of 8 cores in a clone of commit 73c0a3d with an empty HOME, took 5 min 5 s, of which the allcells flow took 79 s. It ended SIGNOFF OPEN, with original, lef, rebuilt, liberty, lvs, pex, drc, abutment, logic, arcs, routed and faults passing and spec open on the three width rows that signoff/pending lists. Lock was not applicable in that run, because the clone had no shared folder beside it, and goals was not applicable because no goal has a bound. signoff/pending still lists every cell, fault, test and study of the specification that is not built, so no release is cut. The script installs pytest (and make or patch where they are missing), stops with a message that names any missing tool or kit, and then runs `make test`.
 
 The faults check plants each fault of the specification in a copy of the project and holds the named check to failing on it. tests/faults/lcafa2_swap_ab.patch swaps pins A and B in the layout description of rosum_lcafa2_1, and tests/faults/lcafa2_swap_c.patch swaps the C and Cn gate nets of the transmission gate that passes X. Each has one entry that must fail lvs and one that must fail logic, and each entry rebuilds the GDS of that cell alone with `python3 -m rosum.layout rosum_lcafa2_1`, because `signoff extract` stops on the LVS mismatch. tests/faults/metrics_swap_weights.patch swaps the weights of Sum and Cout in the enumerator and must fail the paper comparison. All five were caught in the `signoff run --only faults` of 2026-12-20.
 
@@ -88,10 +88,14 @@ An input edge that switches no output still draws supply energy. For each such s
 
 The run counts are listed below, as printed by `python3 -m rosum.char` in the CI run named in Section 3.
 
-| Corner | Timing groups | Tasks | Transients | CPU seconds |
-|---|---|---|---|---|
-| typ_1p20V_25C | 4 | 12 | 408 | 39.4 |
-| slow_1p08V_125C | 4 | 12 | 408 | 43.3 |
+| Cell | Corner | Timing groups | Tasks | Transients | CPU seconds |
+|---|---|---|---|---|---|
+| rosum_xor2tg_1 | typ_1p20V_25C | 4 | 12 | 408 | 36.7 |
+| rosum_xor2tg_1 | slow_1p08V_125C | 4 | 12 | 408 | 39.3 |
+| rosum_lcafa2_1 | typ_1p20V_25C | 10 | 34 | 1056 | 293.9 |
+| rosum_lcafa2_1 | slow_1p08V_125C | 10 | 34 | 1056 | 303.0 |
+
+rosum_lcafa2_1, the first 20-transistor cell, took 596.9 CPU seconds for 2,112 transients at both corners, 0.28 s a transient. The release 3 budget of "rosum architecture" (Section 8) is planned from that figure. The three other LCAFA cells are taken at the same cost, rosum_fa_1 and rosum_fa_2 at one and a half times it, rosum_maj3_1 at 0.6 times, rosum_xnor2tg_1 at the cost of rosum_xor2tg_1 and rosum_ha_1 at two and a half times that. The ten cells then need about 4,900 CPU seconds, 41 minutes on 2 cores. With about 2 minutes for installation and the tests, 1 for generation and extraction, 4 for the allcells flow, 10 for the sign-off run and the 6 that the plan gives the lpaa16 study, CI on 2 cores comes to about 64 minutes, over the 60 of the specification. The plan has to be changed before the release 2 cells are added (DR-14), and signoff/pending keeps that as an open row.
 
 verilog/rosum.v holds one module for each cell, with continuous assignments from cells/library.toml and a specify block. Each `when` becomes a conditional path whose (rise, fall) delays are the typical Liberty's cell_rise and cell_fall at the datasheet point. tests/test_specify.py holds every path to its entries and fails on a swapped pair, a wrong state, a missing path or a garbled Liberty.
 
@@ -126,17 +130,17 @@ The settings that differ from the platform's are listed below.
 
 The platform never reads ADDITIONAL_LIBS, so the Liberty is given by corner. DONT_USE_CELLS keeps ABC and the resizer from adding or swapping rosum cells, while the explicit instances stay. Decap cells break rule M1.b, so the rows are filled with fill cells alone.
 
-The cells of the final block are listed below, as the flow's final report gave them in the `make` run of 2026-12-19 on 8 cores, whose flow took 95 s.
+The cells of the final block are listed below, as the flow's final report gave them in the CI run named in Section 3, whose flow took 79 s on 8 cores.
 
 | Cells | Count | Area (um2) |
 |---|---|---|
-| rosum_xor2tg_1 | 1 | 18.14 |
-| sg13g2_dfrbp_1 | 3 | 157.85 |
-| clock buffers and inverter | 4 | 48.99 |
-| timing repair buffers | 4 | 29.03 |
-| fill cells | 3125 | 11,329.11 |
+| rosum_xor2tg_1 and rosum_lcafa2_1 | 2 | 50.80 |
+| sg13g2_dfrbp_1 | 8 | 420.94 |
+| clock buffers | 3 | 43.55 |
+| timing repair buffers | 9 | 65.32 |
+| fill cells | 3038 | 11,002.52 |
 
-The design area without fill is 254 um2, 2 % of the core. The core is kept near 100 um on a side so that the platform's power ring fits. Sign-off notes that the block's timing, antennas and metal density are not checked in routed, and the project does not check them either.
+The design area without fill is 581 um2, 5 % of the core. The core is kept near 100 um on a side so that the platform's power ring fits. Sign-off notes that the block's timing, antennas and metal density are not checked in routed, and the project does not check them either.
 
 ## 8. Error metrics
 
@@ -159,7 +163,7 @@ The folders of the repository are listed below.
 |---|---|
 | tech/ | the rule table |
 | cells/ | library.toml, the layout description and the schematic of each cell |
-| rosum/ | the Python package (generator, LEF writer, characteriser, view writers, bench writer and error enumerator) |
+| rosum/ | the Python package (generator, LEF writer, characteriser, view writers, bench writer, error enumerator and area check) |
 | blocks/ | the allcells block: RTL, constraints, flow settings and routing tracks |
 | benches/ | the generated swing bench |
 | lef/ | committed LEF views, copies of the built ones |
