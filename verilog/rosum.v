@@ -32,6 +32,37 @@ module rosum_lcafa2_1 (
 
 endmodule
 
+module rosum_lcafa4_1 (
+    input  A,
+    input  B,
+    input  C,
+    output SUM,
+    output COUT
+);
+
+    assign SUM = (A ^ B) & !C | !(A ^ B) & C;
+    assign COUT = C;
+
+    specify
+        if (B == 1'b0 && C == 1'b0) (A => SUM) = (0.2708, 0.2782);
+        if (B == 1'b1 && C == 1'b1) (A => SUM) = (0.289, 0.3391);
+        if (B == 1'b0 && C == 1'b1) (A => SUM) = (0.3872, 0.3105);
+        if (B == 1'b1 && C == 1'b0) (A => SUM) = (0.2986, 0.2661);
+        if (A == 1'b0 && C == 1'b0) (B => SUM) = (0.2639, 0.2739);
+        if (A == 1'b1 && C == 1'b1) (B => SUM) = (0.2831, 0.3363);
+        if (A == 1'b0 && C == 1'b1) (B => SUM) = (0.3833, 0.3043);
+        if (A == 1'b1 && C == 1'b0) (B => SUM) = (0.298, 0.2607);
+        if ((A == 1'b0 && B == 1'b0) || (A == 1'b1 && B == 1'b1)) (C => SUM) = (0.2687, 0.1611);
+        if (A == 1'b0 && B == 1'b0) (C => COUT) = (0.1618, 0.1622);
+        if (A == 1'b0 && B == 1'b1) (C => COUT) = (0.153, 0.1477);
+        if (A == 1'b1 && B == 1'b0) (C => COUT) = (0.153, 0.1477);
+        if (A == 1'b1 && B == 1'b1) (C => COUT) = (0.1629, 0.1623);
+        if (A == 1'b0 && B == 1'b1) (C => SUM) = (0.175, 0.2001);
+        if (A == 1'b1 && B == 1'b0) (C => SUM) = (0.175, 0.2);
+    endspecify
+
+endmodule
+
 module rosum_xor2tg_1 (
     input  A,
     input  B,

@@ -8,7 +8,9 @@ module allcells (
     input  [1:0] xor2tg_d,
     output       xor2tg_q,
     input  [2:0] lcafa2_d,
-    output [1:0] lcafa2_q
+    output [1:0] lcafa2_q,
+    input  [2:0] lcafa4_d,
+    output [1:0] lcafa4_q
 );
 
     // ---- rosum_xor2tg_1 ------------------------------------------------------
@@ -38,5 +40,21 @@ module allcells (
 
     sg13g2_dfrbp_1 u_lcafa2_sum  (.CLK(clk), .RESET_B(rst_n), .D(lcafa2_sum), .Q(lcafa2_q[0]), .Q_N());
     sg13g2_dfrbp_1 u_lcafa2_cout (.CLK(clk), .RESET_B(rst_n), .D(lcafa2_cout), .Q(lcafa2_q[1]), .Q_N());
+
+    // ---- rosum_lcafa4_1 ------------------------------------------------------
+
+    wire [2:0] lcafa4_in;
+    wire       lcafa4_sum;
+    wire       lcafa4_cout;
+
+    sg13g2_dfrbp_1 u_lcafa4_a (.CLK(clk), .RESET_B(rst_n), .D(lcafa4_d[0]), .Q(lcafa4_in[0]), .Q_N());
+    sg13g2_dfrbp_1 u_lcafa4_b (.CLK(clk), .RESET_B(rst_n), .D(lcafa4_d[1]), .Q(lcafa4_in[1]), .Q_N());
+    sg13g2_dfrbp_1 u_lcafa4_c (.CLK(clk), .RESET_B(rst_n), .D(lcafa4_d[2]), .Q(lcafa4_in[2]), .Q_N());
+
+    rosum_lcafa4_1 u_lcafa4 (.A(lcafa4_in[0]), .B(lcafa4_in[1]), .C(lcafa4_in[2]),
+                             .SUM(lcafa4_sum), .COUT(lcafa4_cout));
+
+    sg13g2_dfrbp_1 u_lcafa4_sum  (.CLK(clk), .RESET_B(rst_n), .D(lcafa4_sum), .Q(lcafa4_q[0]), .Q_N());
+    sg13g2_dfrbp_1 u_lcafa4_cout (.CLK(clk), .RESET_B(rst_n), .D(lcafa4_cout), .Q(lcafa4_q[1]), .Q_N());
 
 endmodule

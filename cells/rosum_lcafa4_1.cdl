@@ -1,0 +1,43 @@
+* ----------------------------------------------------------------------------
+* rosum_lcafa4_1.cdl   LCAFA4 approximate full adder schematic
+* ----------------------------------------------------------------------------
+* Written from the circuit, never extracted from the layout.
+* SUM = C ? XN : X with XN = XNOR(A, B) and X = !XN, so SUM = A^B^C, and
+* COUT = C. Transmission gates steered by C and Cn pass XN while C is high and
+* X while C is low. COUT comes from an inverter on the internal Cn.
+
+.SUBCKT rosum_lcafa4_1 A B C SUM COUT VDD VSS
+*.PININFO A:I B:I C:I SUM:O COUT:O VDD:B VSS:B
+
+* M = NAND(A, B)
+MN0 M  B  s   VSS sg13_lv_nmos w=0.55u l=0.13u ng=1 m=1
+MN1 s  A  VSS VSS sg13_lv_nmos w=0.55u l=0.13u ng=1 m=1
+MP0 M  B  VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 m=1
+MP1 M  A  VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 m=1
+
+* XN = !((A + B) M) = XNOR(A, B)
+MN2 XN M  r   VSS sg13_lv_nmos w=0.55u l=0.13u ng=1 m=1
+MN3 r  A  VSS VSS sg13_lv_nmos w=0.55u l=0.13u ng=1 m=1
+MN4 r  B  VSS VSS sg13_lv_nmos w=0.55u l=0.13u ng=1 m=1
+MP2 q  A  VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 m=1
+MP3 XN B  q   VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 m=1
+MP4 XN M  VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 m=1
+
+* X = !XN, data of the C-low gate
+MN5 X  XN VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MP5 X  XN VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+
+* transmission gate on while C is high, passing XN
+MN6 SUM C  XN VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MP6 SUM Cn XN VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+
+* transmission gate on while C is low, passing X
+MN7 SUM Cn X  VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MP7 SUM C  X  VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+
+* C inverter for the gates, COUT inverter
+MN8 Cn   C  VSS VSS sg13_lv_nmos w=0.55u l=0.13u ng=1 m=1
+MP8 Cn   C  VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 m=1
+MN9 COUT Cn VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MP9 COUT Cn VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+.ENDS
