@@ -15,9 +15,10 @@ and its budgets were recomputed, and a finding was kept only where a failing
 case could be shown. Each finding names the test or run that must cover it.
 
 The library so far contains the rule table, the layout generator,
-rosum_xor2tg_1, the characteriser and the routed block allcells. The covering
-runs of DR-3 and DR-5 exist and pass in CI, and so does the allcells half of
-DR-4. Every other finding stays on the pending list until its test runs and
+rosum_xor2tg_1, rosum_lcafa2_1, rosum_lcafa4_1, the characteriser and the
+routed block allcells. The covering runs of DR-3, DR-5, DR-7, DR-9, DR-10,
+DR-13 and DR-14 exist and run in CI, and so does the allcells half of DR-4.
+Every other finding stays on the pending list until its test runs and
 passes.
 
 2. Findings on the plan
@@ -62,7 +63,7 @@ now carries it.
        (Section 6.2).
      - lpaa16 area ratio printed against 1.05, and the width of rosum_lcafa2_1
        in the datasheet
-     - Not yet (the lpaa16 study and rosum_lcafa2_1)
+     - Not yet (the lpaa16 study, with rosum_lcafa2_1 at 18 sites)
    * - DR-3
      - A timing group for every side-input state gives 98 groups a corner at
        release 2 and about 21,600 transients over two corners. At 0.09 to
@@ -128,7 +129,7 @@ now carries it.
        removed (Section 5.4).
      - The faults check of sign-off, with the four layout entries and the
        enumerator entry each caught
-     - Not yet (rosum_lcafa2_1 with its two faults, and the enumerator)
+     - Yes (the faults check, with all five entries caught)
 
 3. Cases from a second reading
 ==============================
@@ -176,7 +177,8 @@ The cases are listed below.
        ngspice with the other output loaded by 1 fF and then by 300 fF. The
        change in delay is printed and must lie within the specification's
        arcs tolerance of 5 % or 2 ps.
-     - Not yet (rosum_fa_1, rosum_ha_1 and the other two-output cells)
+     - Not yet (the two-output load bench, which rosum_lcafa2_1 and
+       rosum_lcafa4_1 have not been run through)
    * - DR-9
      - An input edge that switches no output still draws supply charge, and
        no timing arc carries it. An example is rosum_lcafa2_1 with C = 1 and
@@ -190,7 +192,7 @@ The cases are listed below.
        (Section 4.2).
      - That comparison on rosum_lcafa2_1 over a fixed vector sequence, which
        must agree within 10 %
-     - Not yet (rosum_lcafa2_1)
+     - Yes (tests/test_sequence.py on rosum_lcafa2_1)
    * - DR-10
      - An input edge that switches SUM and COUT together is booked whole in
        the groups of both outputs. In rosum_lcafa2_1 with A = B = 0 and C
@@ -202,7 +204,7 @@ The cases are listed below.
        parts add up to the measured energy (Section 4.2).
      - The vector-sequence comparison of DR-9, with a sequence that contains
        an event switching both outputs
-     - Not yet (rosum_lcafa2_1)
+     - Yes (tests/test_sequence.py on rosum_lcafa2_1)
 
 4. Cases from a third reading
 =============================
@@ -262,7 +264,8 @@ The cases are listed below.
        sign-off (Section 3.4).
      - The spec check of sign-off on the area rows of rosum_xor2tg_1,
        rosum_lcafa2_1 and rosum_fa_1
-     - Yes (spec rows; rosum_fa_1 not drawn, row pending)
+     - Yes (spec rows, with the LEF check of python3 -m rosum.area
+       standing in; rosum_fa_1 not drawn)
    * - DR-14
      - The 15 minutes of characterisation in the budget counted the 5,900
        transients of one corner only. Release 3 needs about 11,200 transients
