@@ -6,6 +6,33 @@
 
 `timescale 1ns / 1ps
 
+module rosum_lcafa1_1 (
+    input  A,
+    input  B,
+    input  C,
+    output SUM,
+    output COUT
+);
+
+    assign SUM = A ^ B ^ C;
+    assign COUT = C;
+
+    specify
+        if (B == 1'b0 && C == 1'b0) (A => SUM) = (0.2615, 0.2579);
+        if (B == 1'b1 && C == 1'b1) (A => SUM) = (0.2813, 0.2656);
+        if (B == 1'b0 && C == 1'b1) (A => SUM) = (0.2846, 0.2374);
+        if (B == 1'b1 && C == 1'b0) (A => SUM) = (0.29, 0.2507);
+        if ((A == 1'b0 && C == 1'b0) || (A == 1'b1 && C == 1'b1)) (B => SUM) = (0.2772, 0.2665);
+        if (A == 1'b0 && C == 1'b1) (B => SUM) = (0.2803, 0.23);
+        if (A == 1'b1 && C == 1'b0) (B => SUM) = (0.2906, 0.2468);
+        if ((A == 1'b0 && B == 1'b0) || (A == 1'b1 && B == 1'b1)) (C => SUM) = (0.2395, 0.222);
+        if ((A == 1'b0 && B == 1'b0) || (A == 1'b0 && B == 1'b1) || (A == 1'b1 && B == 1'b0) || (A == 1'b1 && B == 1'b1)) (C => COUT) = (0.1591, 0.1577);
+        if (A == 1'b0 && B == 1'b1) (C => SUM) = (0.2611, 0.234);
+        if (A == 1'b1 && B == 1'b0) (C => SUM) = (0.2611, 0.234);
+    endspecify
+
+endmodule
+
 module rosum_lcafa2_1 (
     input  A,
     input  B,

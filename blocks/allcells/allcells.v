@@ -10,7 +10,9 @@ module allcells (
     input  [2:0] lcafa2_d,
     output [1:0] lcafa2_q,
     input  [2:0] lcafa4_d,
-    output [1:0] lcafa4_q
+    output [1:0] lcafa4_q,
+    input  [2:0] lcafa1_d,
+    output [1:0] lcafa1_q
 );
 
     // ---- rosum_xor2tg_1 ------------------------------------------------------
@@ -56,5 +58,21 @@ module allcells (
 
     sg13g2_dfrbp_1 u_lcafa4_sum  (.CLK(clk), .RESET_B(rst_n), .D(lcafa4_sum), .Q(lcafa4_q[0]), .Q_N());
     sg13g2_dfrbp_1 u_lcafa4_cout (.CLK(clk), .RESET_B(rst_n), .D(lcafa4_cout), .Q(lcafa4_q[1]), .Q_N());
+
+    // ---- rosum_lcafa1_1 ------------------------------------------------------
+
+    wire [2:0] lcafa1_in;
+    wire       lcafa1_sum;
+    wire       lcafa1_cout;
+
+    sg13g2_dfrbp_1 u_lcafa1_a (.CLK(clk), .RESET_B(rst_n), .D(lcafa1_d[0]), .Q(lcafa1_in[0]), .Q_N());
+    sg13g2_dfrbp_1 u_lcafa1_b (.CLK(clk), .RESET_B(rst_n), .D(lcafa1_d[1]), .Q(lcafa1_in[1]), .Q_N());
+    sg13g2_dfrbp_1 u_lcafa1_c (.CLK(clk), .RESET_B(rst_n), .D(lcafa1_d[2]), .Q(lcafa1_in[2]), .Q_N());
+
+    rosum_lcafa1_1 u_lcafa1 (.A(lcafa1_in[0]), .B(lcafa1_in[1]), .C(lcafa1_in[2]),
+                             .SUM(lcafa1_sum), .COUT(lcafa1_cout));
+
+    sg13g2_dfrbp_1 u_lcafa1_sum  (.CLK(clk), .RESET_B(rst_n), .D(lcafa1_sum), .Q(lcafa1_q[0]), .Q_N());
+    sg13g2_dfrbp_1 u_lcafa1_cout (.CLK(clk), .RESET_B(rst_n), .D(lcafa1_cout), .Q(lcafa1_q[1]), .Q_N());
 
 endmodule

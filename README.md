@@ -47,6 +47,7 @@ The cells built so far are listed below. Width and transistor count are printed 
 | Cell | Function | Width (sites) | Width (um) | Area (um2) | Transistors | Paper's transistors |
 |---|---|---|---|---|---|---|
 | rosum_xor2tg_1 | X = A ^ B | 10 | 4.80 | 18.14 | 10 | none |
+| rosum_lcafa1_1 | SUM = A ^ B ^ C, COUT = C | 24 | 11.52 | 43.55 | 24 | 8 |
 | rosum_lcafa2_1 | SUM = (A ^ B) !C + !B C, COUT = C | 18 | 8.64 | 32.66 | 20 | 9 |
 | rosum_lcafa4_1 | SUM = (A ^ B) !C + !(A ^ B) C, COUT = C | 20 | 9.60 | 36.29 | 20 | 12 |
 
@@ -57,15 +58,17 @@ The figures below are read from the committed Liberty files and, for sg13g2_xor2
 | Cell | Corner | Worst delay (ps) | Worst slew (ps) | Energy (fJ) | Leakage (pW) | Input capacitance (fF) |
 |---|---|---|---|---|---|---|
 | rosum_xor2tg_1 | typ_1p20V_25C | 204.8 | 222.7 | 9.3 to 22.7 | 227 | A 3.4, B 4.9 |
+| rosum_lcafa1_1 | typ_1p20V_25C | 290.6 | 225.6 | 18.5 to 34.9 | 460 | A 3.9, B 4.1, C 2.7 |
 | sg13g2_xor2_1 | typ_1p20V_25C | 241.8 | 219.6 | 8.2 to 15.6 | 185 | A 5.7, B 5.1 |
 | rosum_lcafa2_1 | typ_1p20V_25C | 376.9 | 410.6 | 8.1 to 29.9 | 298 | A 4.0, B 2.3, C 4.9 |
 | rosum_lcafa4_1 | typ_1p20V_25C | 387.2 | 460.3 | 8.4 to 32.8 | 353 | A 4.1, B 4.0, C 5.0 |
 | rosum_xor2tg_1 | slow_1p08V_125C | 309.5 | 344.1 | 7.7 to 18.7 | 1549 | A 3.3, B 4.7 |
+| rosum_lcafa1_1 | slow_1p08V_125C | 451.2 | 350.9 | 15.2 to 28.4 | 2750 | A 3.8, B 4.0, C 2.6 |
 | sg13g2_xor2_1 | slow_1p08V_125C | 362.1 | 338.6 | 6.8 to 12.5 | 862 | A 5.3, B 4.8 |
 | rosum_lcafa2_1 | slow_1p08V_125C | 583.6 | 642.2 | 6.7 to 24.4 | 1829 | A 3.8, B 2.3, C 4.8 |
 | rosum_lcafa4_1 | slow_1p08V_125C | 602.4 | 717.7 | 6.9 to 26.9 | 2223 | A 3.9, B 3.9, C 4.8 |
 
-The rosum_lcafa2_1 and rosum_lcafa4_1 figures were read from the Liberty files characterised on 2026-12-20, which the committed ones equal. Its worst delay is that of B to SUM with A and C low, where the XNOR's series PMOS pair pulls X up through the transmission gate.
+The rosum_lcafa1_1, rosum_lcafa2_1 and rosum_lcafa4_1 figures were read from the Liberty files characterised on 2026-12-20, which the committed ones equal. Its worst delay is that of B to SUM with A and C low, where the XNOR's series PMOS pair pulls X up through the transmission gate.
 
 rosum_xor2tg_1 passes A through two inverters (An, Ab) and B through one (Bn). One transmission gate passes An while B is high and the other passes Ab while B is low, so every input pin reaches gates only and X is driven through one transmission gate from a static inverter. The transmission gates and the A and An inverters have the widths of sg13g2_inv_1 (NMOS 0.74 um, PMOS 1.12 um). The B inverter drives only the four gates of the pair and is 0.55 um and 0.84 um.
 
@@ -76,6 +79,10 @@ rosum_lcafa2_1 computes SUM = C ? !B : A ^ B. Its transmission gates are steered
 The cell is laid out in four strips: the B inverter, the NAND with half of the OAI, the rest of the OAI with both transmission gates, and the C and COUT inverters. Bn runs in poly along the top of the cell, between the PMOS gate ends and the well tie, from a contact beside the B inverter to a contact beside the C-high gate, and the two Bn gates of the XNOR join it on the way. The XNOR keeps its NMOS against the rail, which leaves three Metal1 tracks in the channel for its internal nodes M and r, for X and for the A pin bar. The C inverter stands beside the transmission gates as the B inverter of rosum_xor2tg_1 does: C reaches both gates in poly with a step at SUM, and Cn reaches one gate in poly and the other along the bottom lane. Cn goes on through the channel to the COUT inverter at the right edge.
 
 rosum_lcafa4_1 selects between the XOR of A and B and its complement by C, as the paper's LCAFA4 does, so SUM = A ^ B ^ C. An XNOR of A and B (a NAND2 and an OAI21, 10 transistors) gives XN, and an inverter gives X. The transmission gates pass XN while C is high and X while C is low, and the C and COUT inverters are those of rosum_lcafa2_1, which makes 20 transistors against the paper's 12. The paper's cell passes input pins through its gates, which the circuit rules forbid. The left part follows rosum_xor2tg_1, with the C inverter beside the gates and the X inverter beside the C-low gate. XN leaves its gate along the top lane, drops over the X inverter's gate and goes on through the channel to the XNOR, whose NMOS stand against the rail as in rosum_lcafa2_1. B joins the two B gates of the XNOR in poly along the top of the cell. The cell is 20 sites wide, because the A and B pin bars each need a Metal2 track clear of the M wire and the supply contacts beside them.
+
+rosum_lcafa1_1 has the function of rosum_lcafa4_1 with a circuit of its own, two cascaded XOR stages. The XNOR of rosum_lcafa4_1 gives XN = XNOR(A, B), and XN with its complement X steers a transmission-gate XOR of C laid out as rosum_xor2tg_1, which passes Cb = C while A equals B and Cn2 = !C otherwise. Cb and Cn2 come from two inverters after the C inverter, so no stage that drives SUM through a gate feeds the COUT inverter. The paper's LCAFA1 is an 8-transistor XOR3 that passes its inputs through pass transistors, and this one has 24: the XNOR (10), the X inverter (2), the two gates (4), the Cb and Cn2 inverters (4) and the C and COUT inverters (4). It is the widest LCAFA cell at 24 sites, because the pin bars of A and B and the SUM bar each need a Metal2 track clear of the wires beside them, but it is the fastest to SUM, since its data nodes come from inverters with the widths of sg13g2_inv_1.
+
+doc/lcafa1_lcafa4.rst, generated by `python3 -m rosum.compare`, sets rosum_lcafa1_1 and rosum_lcafa4_1 beside each other and beside the kit mapping of the same function (two sg13g2_xnor2_1), at both corners. Its cell figures come from the committed Liberty files and its mapping figures from OpenSTA on the kit's Liberty, and tests/test_compare.py holds the OpenSTA delay of one stage to the kit's table entry. In the report of 2026-12-20, rosum_lcafa1_1 is the faster from every input to SUM (290.6 ps against 387.2 ps from the slower of A and B at the typical corner), and rosum_lcafa4_1 is 4 sites narrower, takes less switching energy and leaks less. The kit mapping is faster from C to SUM than either (216.2 ps), at 16 sites, because it needs no stage for COUT and no inverter for the complement of the selection.
 
 ## 6. Characterisation
 
