@@ -15,8 +15,8 @@ and its budgets were recomputed, and a finding was kept only where a failing
 case could be shown. Each finding names the test or run that must cover it.
 
 The library so far contains the rule table, the layout generator,
-rosum_xor2tg_1, rosum_lcafa2_1, rosum_lcafa4_1, the characteriser and the
-routed block allcells. The covering runs of DR-3, DR-5, DR-7, DR-9, DR-10,
+rosum_xor2tg_1, rosum_lcafa1_1, rosum_lcafa2_1, rosum_lcafa4_1, the
+characteriser and the routed block allcells. The covering runs of DR-3, DR-5, DR-7, DR-9, DR-10,
 DR-13 and DR-14 exist and run in CI, and so does the allcells half of DR-4.
 Every other finding stays on the pending list until its test runs and
 passes.

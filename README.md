@@ -169,7 +169,7 @@ rosum/metrics.py enumerates LCAFA1 to LCAFA4 over their 8 input vectors against 
 | LCAFA3 | 2/8 | 2/8 | 4 | 4/16 | 2 | 0.750 |
 | LCAFA4 | 0 | 2/8 | 2 | 2/16 | 2 | 0.500 |
 
-The paper's rows of Tables II and IV are kept in tests/fixtures/paper_tables.toml, and `python3 -m rosum.metrics --report doc/paper_comparison.rst` writes the comparison. The largest error distance by equation 1, with R = 2 Cout + Sum, is 2 for LCAFA2 and LCAFA3 against the 4 of Table IV, whose ED equals the count of wrong output bits. These two mismatches are listed with their reasons in tests/cases/paper_mismatches.toml, and tests/test_metrics.py fails when the mismatches found differ from that list. The sign-off fault metrics_swap_weights swaps the weights of Sum and Cout in a copy, which moves the largest distance of LCAFA1 and LCAFA4 to 1, and the comparison catches it. tests/test_simulate.py runs the Verilog model of each drawn LCAFA cell in Icarus over the 8 vectors and compares it with the enumerator. It runs on rosum_lcafa2_1, the one LCAFA cell drawn so far, and on the stand-in models of tests/cases/verilog/lcafa_case.v, where a wrong model is caught. The same test also holds the model of rosum_lcafa2_1 to a second form of its sum, SUM = B ^ (A | C), written apart from the paper's equations.
+The paper's rows of Tables II and IV are kept in tests/fixtures/paper_tables.toml, and `python3 -m rosum.metrics --report doc/paper_comparison.rst` writes the comparison. The largest error distance by equation 1, with R = 2 Cout + Sum, is 2 for LCAFA2 and LCAFA3 against the 4 of Table IV, whose ED equals the count of wrong output bits. These two mismatches are listed with their reasons in tests/cases/paper_mismatches.toml, and tests/test_metrics.py fails when the mismatches found differ from that list. The sign-off fault metrics_swap_weights swaps the weights of Sum and Cout in a copy, which moves the largest distance of LCAFA1 and LCAFA4 to 1, and the comparison catches it. tests/test_simulate.py runs the Verilog model of each drawn LCAFA cell in Icarus over the 8 vectors and compares it with the enumerator. It runs on every LCAFA cell drawn so far (rosum_lcafa1_1, rosum_lcafa2_1 and rosum_lcafa4_1) and on the stand-in models of tests/cases/verilog/lcafa_case.v, where a wrong model is caught. The same test also holds the model of rosum_lcafa2_1 to a second form of its sum, SUM = B ^ (A | C), written apart from the paper's equations.
 
 ## 9. Repository
 
