@@ -19,7 +19,7 @@ The whole set-up is two commands, run from the repository's root with PDK_ROOT p
 
 The project needs the `signoff` command installed on the machine. `make test` runs `signoff run signoff/rosum.toml`, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending, which is the one list of what is not met. `make test` passes on OPEN, but a release is cut only with SIGNOFF PASS and an empty list. SIGNOFF FAIL makes `make test` fail, as a failing pytest test does.
 
-CI runs `bash .ci/run` in a fresh clone. Its latest run, on 2026-12-20 on a machine of 8 cores in a clone of commit c89a71d with an empty HOME and the shared folder beside it, took 14 min 25 s, of which the allcells flow took 115 s. Other work ran on the machine at the same time, and an earlier run of three cells had taken 6 min 44 s. It ended SIGNOFF OPEN, with lock, lef, original, rebuilt, liberty, lvs, pex, drc, logic, arcs, routed, abutment and faults passing and spec open on the three width rows that signoff/pending lists. Goals was not applicable, because no goal has a bound. signoff/pending still lists every cell, fault, test and study of the specification that is not built, so no release is cut. The script installs pytest (and make or patch where they are missing), stops with a message that names any missing tool or kit, and then runs `make test`.
+CI runs `bash .ci/run` in a fresh clone. Its latest run, on 2026-12-20 on a machine of 8 cores in a clone of commit 3721a11 with an empty HOME and the shared folder beside it, took 7 min 26 s, of which the allcells flow took 73 s. It ended SIGNOFF OPEN, with lock, lef, original, rebuilt, liberty, lvs, pex, drc, logic, arcs, routed, abutment and faults passing and spec open on the three width rows that signoff/pending lists. Goals was not applicable, because no goal has a bound. signoff/pending still lists every cell, fault, test and study of the specification that is not built, so no release is cut. The script installs pytest (and make or patch where they are missing), stops with a message that names any missing tool or kit, and then runs `make test`.
 
 The faults check plants each fault of the specification in a copy of the project and holds the named check to failing on it. tests/faults/lcafa2_swap_ab.patch swaps pins A and B in the layout description of rosum_lcafa2_1, and tests/faults/lcafa2_swap_c.patch swaps the C and Cn gate nets of the transmission gate that passes X. Each has one entry that must fail lvs and one that must fail logic, and each entry rebuilds the GDS of that cell alone with `python3 -m rosum.layout rosum_lcafa2_1`, because `signoff extract` stops on the LVS mismatch. tests/faults/metrics_swap_weights.patch swaps the weights of Sum and Cout in the enumerator and must fail the paper comparison. All five were caught in the `signoff run --only faults` of 2026-12-20.
 
@@ -98,20 +98,20 @@ An input edge that switches no output still draws supply energy. For each such s
 
 `python3 -m rosum.char.sequence CELL --lib LIBERTY --netlist SPICE` runs one ngspice transient that takes every single-input edge of the cell once in each direction, 2 ns apart, at the datasheet slew with 23.4 fF on every output. It compares the supply energy with the sum booked from the Liberty (internal_power of each arc that switches, input-pin internal_power for edges that switch nothing, C VDD^2 for each rising output and the leakage of each state over its time) and fails beyond 10 %. tests/test_sequence.py runs it on sg13g2_and2_1, on two kit inverters in series and on a kit inverter driving sg13g2_and2_1, each characterised at the datasheet point. The ratios of Liberty to ngspice were 0.9981, 0.9956 and 0.9977 in a run of `pytest -k real_run` on this machine on 2026-12-19. Because the loads carry about three quarters of the total, a whole-sequence figure catches twice-booked energy of a two-output edge (13.8 % high on the inverter pair, in one development run on a copy of its Liberty with the pair's internal_power doubled, under the earlier Gray-code walk) but not a missing input-pin group. That case is an error of its own, raised when an edge that switches nothing has no group. The run on rosum_lcafa2_1 that DR-9 and DR-10 ask for is in tests/test_sequence.py, on the committed typical Liberty and the netlist that `signoff extract` writes. Its 24 edges hold 4 that switch no output and 4 that switch both outputs, and the ratio of Liberty to ngspice was 1.0044 in a run on this machine on 2026-12-20 (636.3 fJ simulated over 48 ns).
 
-The run counts are listed below, as printed by `python3 -m rosum.char` in the CI run named in Section 3. Other work ran on the machine at the same time, so the CPU seconds are higher than in a quiet run (rosum_lcafa2_1 took 520 CPU seconds for both corners in a quiet `make` the same day).
+The run counts are listed below, as printed by `python3 -m rosum.char` in the CI run named in Section 3.
 
 | Cell | Corner | Timing groups | Tasks | Transients | CPU seconds |
 |---|---|---|---|---|---|
-| rosum_xor2tg_1 | typ_1p20V_25C | 4 | 12 | 408 | 38.5 |
-| rosum_xor2tg_1 | slow_1p08V_125C | 4 | 12 | 408 | 41.1 |
-| rosum_lcafa1_1 | typ_1p20V_25C | 11 | 38 | 1142 | 377.5 |
-| rosum_lcafa1_1 | slow_1p08V_125C | 14 | 44 | 1436 | 446.2 |
-| rosum_lcafa2_1 | typ_1p20V_25C | 10 | 34 | 1056 | 303.5 |
-| rosum_lcafa2_1 | slow_1p08V_125C | 10 | 34 | 1056 | 342.3 |
-| rosum_lcafa4_1 | typ_1p20V_25C | 15 | 46 | 1534 | 346.0 |
-| rosum_lcafa4_1 | slow_1p08V_125C | 14 | 44 | 1436 | 381.9 |
+| rosum_xor2tg_1 | typ_1p20V_25C | 4 | 12 | 408 | 32.9 |
+| rosum_xor2tg_1 | slow_1p08V_125C | 4 | 12 | 408 | 33.9 |
+| rosum_lcafa1_1 | typ_1p20V_25C | 11 | 38 | 1142 | 297.0 |
+| rosum_lcafa1_1 | slow_1p08V_125C | 14 | 44 | 1436 | 336.8 |
+| rosum_lcafa2_1 | typ_1p20V_25C | 10 | 34 | 1056 | 233.1 |
+| rosum_lcafa2_1 | slow_1p08V_125C | 10 | 34 | 1056 | 259.3 |
+| rosum_lcafa4_1 | typ_1p20V_25C | 15 | 46 | 1534 | 271.4 |
+| rosum_lcafa4_1 | slow_1p08V_125C | 14 | 44 | 1436 | 287.4 |
 
-rosum_lcafa2_1, the first 20-transistor cell, took 645.8 CPU seconds for 2,112 transients at both corners in that run, 0.31 s a transient, and the three LCAFA cells took 646 to 824 CPU seconds each. The release 3 budget of "rosum architecture" (Section 8) is planned from these figures. The fourth LCAFA cell is taken at their mean of 732 CPU seconds, rosum_fa_1 and rosum_fa_2 at one and a half times it, rosum_maj3_1 at 0.6 times, rosum_xnor2tg_1 at the cost of rosum_xor2tg_1 and rosum_ha_1 at two and a half times that. The ten cells then need about 5,900 CPU seconds, 49 minutes on 2 cores. With about 2 minutes for installation and the tests, 1 for generation and extraction, 4 for the allcells flow, 10 for the sign-off run and the 6 that the plan gives the lpaa16 study, CI on 2 cores comes to about 72 minutes, over the 60 of the specification. The plan has to be changed before the release 2 cells are added (DR-14), and signoff/pending keeps that as an open row.
+rosum_lcafa2_1, the first 20-transistor cell, took 492.4 CPU seconds for 2,112 transients at both corners, 0.23 s a transient, and the three LCAFA cells took 492 to 634 CPU seconds each. The release 3 budget of "rosum architecture" (Section 8) is planned from these figures. The fourth LCAFA cell is taken at their mean of 562 CPU seconds, rosum_fa_1 and rosum_fa_2 at one and a half times it, rosum_maj3_1 at 0.6 times, rosum_xnor2tg_1 at the cost of rosum_xor2tg_1 and rosum_ha_1 at two and a half times that. The ten cells then need about 4,600 CPU seconds, 38 minutes on 2 cores. With about 2 minutes for installation and the tests, 1 for generation and extraction, 4 for the allcells flow, 10 for the sign-off run and the 6 that the plan gives the lpaa16 study, CI on 2 cores comes to about 61 minutes, just over the 60 of the specification. The plan has to be changed before the release 2 cells are added (DR-14), and signoff/pending keeps that as an open row. A run of the same commit's parent while other work loaded the machine took 14 min 25 s and up to 824 CPU seconds for one cell, so the margin is thin either way.
 
 verilog/rosum.v holds one module for each cell, with continuous assignments from cells/library.toml and a specify block. Each `when` becomes a conditional path whose (rise, fall) delays are the typical Liberty's cell_rise and cell_fall at the datasheet point. tests/test_specify.py holds every path to its entries and fails on a swapped pair, a wrong state, a missing path or a garbled Liberty.
 
@@ -146,7 +146,7 @@ The settings that differ from the platform's are listed below.
 
 The platform never reads ADDITIONAL_LIBS, so the Liberty is given by corner. DONT_USE_CELLS keeps ABC and the resizer from adding or swapping rosum cells, while the explicit instances stay. Decap cells break rule M1.b, so the rows are filled with fill cells alone.
 
-The cells of the final block are listed below, as the flow's final report gave them in the CI run named in Section 3, whose flow took 115 s on 8 cores.
+The cells of the final block are listed below, as the flow's final report gave them in the CI run named in Section 3, whose flow took 73 s on 8 cores.
 
 | Cells | Count | Area (um2) |
 |---|---|---|
