@@ -111,7 +111,7 @@ The run counts are listed below, as printed by `python3 -m rosum.char` in the CI
 | rosum_lcafa4_1 | typ_1p20V_25C | 15 | 46 | 1534 | 271.4 |
 | rosum_lcafa4_1 | slow_1p08V_125C | 14 | 44 | 1436 | 287.4 |
 
-rosum_lcafa2_1, the first 20-transistor cell, took 492.4 CPU seconds for 2,112 transients at both corners, 0.23 s a transient, and the three LCAFA cells took 492 to 634 CPU seconds each. The release 3 budget of "rosum architecture" (Section 8) is planned from these figures. The fourth LCAFA cell is taken at their mean of 562 CPU seconds, rosum_fa_1 and rosum_fa_2 at one and a half times it, rosum_maj3_1 at 0.6 times, rosum_xnor2tg_1 at the cost of rosum_xor2tg_1 and rosum_ha_1 at two and a half times that. The ten cells then need about 4,600 CPU seconds, 38 minutes on 2 cores. With about 2 minutes for installation and the tests, 1 for generation and extraction, 4 for the allcells flow, 10 for the sign-off run and the 6 that the plan gives the lpaa16 study, CI on 2 cores comes to about 61 minutes, just over the 60 of the specification. The plan has to be changed before the release 2 cells are added (DR-14), and signoff/pending keeps that as an open row. A run of the same commit's parent while other work loaded the machine took 14 min 25 s and up to 824 CPU seconds for one cell, so the margin is thin either way.
+rosum_lcafa2_1, the first 20-transistor cell, took 492.4 CPU seconds for 2,112 transients at both corners, 0.23 s a transient, and the three LCAFA cells took 492 to 634 CPU seconds each. The release 3 budget of "rosum architecture" (Section 8) is planned from these figures. The fourth LCAFA cell is taken at their mean of 562 CPU seconds, rosum_fa_1 and rosum_fa_2 at one and a half times it, rosum_maj3_1 at 0.6 times, rosum_xnor2tg_1 at the cost of rosum_xor2tg_1 and rosum_ha_1 at two and a half times that. The ten cells then need about 4,600 CPU seconds, 38 minutes on 2 cores. With about 2 minutes for installation and the tests, 1 for generation and extraction, 4 for the allcells flow, 10 for the sign-off run and the 6 that the plan gives the lpaa16 study, CI on 2 cores comes to about 61 minutes, just over the 60 of the specification. The plan has to be changed before the release 2 cells are added (DR-14), and signoff/pending keeps that as an open row. A run of commit c89a71d, with the same cells, took 14 min 25 s and up to 824 CPU seconds for one cell while other work loaded the machine, so the margin is thin either way.
 
 verilog/rosum.v holds one module for each cell, with continuous assignments from cells/library.toml and a specify block. Each `when` becomes a conditional path whose (rise, fall) delays are the typical Liberty's cell_rise and cell_fall at the datasheet point. tests/test_specify.py holds every path to its entries and fails on a swapped pair, a wrong state, a missing path or a garbled Liberty.
 
