@@ -177,8 +177,10 @@ The cases are listed below.
        ngspice with the other output loaded by 1 fF and then by 300 fF. The
        change in delay is printed and must lie within the specification's
        arcs tolerance of 5 % or 2 ps.
-     - Not yet (the two-output load bench, which rosum_lcafa2_1 and
-       rosum_lcafa4_1 have not been run through)
+     - Not yet (the two-output load bench, which rosum_lcafa1_1,
+       rosum_lcafa2_1, rosum_lcafa4_1 and rosum_fa_1 have not been run
+       through). rosum_fa_1 drives SUM and COUT from inverters after its
+       transmission gates, so it follows rule 6 by its circuit.
    * - DR-9
      - An input edge that switches no output still draws supply charge, and
        no timing arc carries it. An example is rosum_lcafa2_1 with C = 1 and

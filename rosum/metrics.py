@@ -41,6 +41,10 @@ CELLS = {
 
 EQUATIONS = {"LCAFA1": "4 and 5", "LCAFA2": "6 and 7", "LCAFA3": "8 and 9", "LCAFA4": "10 and 11"}
 
+# the exact adder beside them, every figure zero, so that rosum_fa_1 is held
+# to the same vectors
+ADDERS = {**CELLS, "FA": EXACT}
+
 
 class Function:
     """A logic function of A, B and C, parsed from the paper's notation."""
@@ -504,15 +508,16 @@ def report(results, paper, listed, target="doc/paper_comparison.rst", mismatch_p
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=GENERATOR,
-                                     description="Error metrics of LCAFA1 to LCAFA4 from the paper's equations.")
+                                     description="Error metrics of LCAFA1 to LCAFA4 and the exact adder from the paper's equations.")
     parser.add_argument("--report", type=Path, help="write the comparison with the paper's tables to this file")
     parser.add_argument("--paper", type=Path, default=PAPER_PATH, help="rows of the paper's Tables II and IV")
     parser.add_argument("--mismatches", type=Path, default=MISMATCH_PATH, help="listed mismatches with reasons")
     args = parser.parse_args(argv)
 
     try:
-        results = enumerate_cells()
+        results = enumerate_cells(ADDERS)
         print(table(results))
+        results = {name: results[name] for name in CELLS}
         if args.report:
             paper = load_paper(args.paper)
             listed = load_mismatches(args.mismatches)

@@ -9,7 +9,7 @@ from pathlib import Path
 from . import metrics
 
 # library cell of each enumerated adder
-CELLS = {f"rosum_{name.lower()}_1": name for name in metrics.CELLS}
+CELLS = {f"rosum_{name.lower()}_1": name for name in metrics.ADDERS}
 LINE = re.compile(r"^VEC (\d) (\S) (\S)$")
 
 

@@ -36,7 +36,8 @@ def test_listed_misses():
 
 LIST_CASES = {
     "one too few":  (lambda text: text[:text.rindex("[[miss]]")],
-                     ["found but not listed: rosum_fa_1_area (rosum_fa_1): no layout against 32.6592 um2"]),
+                     ["found but not listed: rosum_fa_1_area (rosum_fa_1): 36 sites, 65.3184 um2 "
+                      "against 32.6592 um2"]),
     "wrong sites":  (lambda text: text.replace("sites  = 10", "sites  = 9"),
                      ["found but not listed: rosum_xor2tg_1_area (rosum_xor2tg_1): 10 sites, 18.1440 um2 "
                       "against 16.3296 um2",
@@ -119,7 +120,7 @@ def test_command_line(tmp_path, capsys):
     assert [row[:6] for row in rows] == [
         ["rosum_xor2tg_1_area", "rosum_xor2tg_1", "10", "18.1440", "16.3296", "missed"],
         ["rosum_lcafa2_1_area", "rosum_lcafa2_1", "18", "32.6592", "25.4016", "missed"],
-        ["rosum_fa_1_area", "rosum_fa_1", "-", "-", "32.6592", "missed"]]
+        ["rosum_fa_1_area", "rosum_fa_1", "36", "65.3184", "32.6592", "missed"]]
     assert area.main(["--config", str(tmp_path / "signoff.toml")]) == 1
     assert "sign-off configuration not found" in capsys.readouterr().err
     assert area.main(["--lef", str(tmp_path / "lef")]) == 1

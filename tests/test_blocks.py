@@ -20,10 +20,10 @@ def test_block_uses_every_cell():
 
 def test_new_library_cell_stops_the_build(tmp_path, capsys):
     library = tmp_path / "library.toml"
-    library.write_text(LIBRARY.read_text() + '\n[cell.rosum_fa_1]\ninputs = ["A", "B", "C"]\n')
-    assert blocks.check(library, BLOCK) == [f"{BLOCK}: no instance of rosum_fa_1, which {library} lists"]
+    library.write_text(LIBRARY.read_text() + '\n[cell.rosum_unplaced_1]\ninputs = ["A", "B", "C"]\n')
+    assert blocks.check(library, BLOCK) == [f"{BLOCK}: no instance of rosum_unplaced_1, which {library} lists"]
     assert blocks.main(["--library", str(library), "--check", str(BLOCK)]) == 1
-    assert "no instance of rosum_fa_1" in capsys.readouterr().err
+    assert "no instance of rosum_unplaced_1" in capsys.readouterr().err
 
 
 def test_commented_instance_is_not_counted(tmp_path):

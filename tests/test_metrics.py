@@ -88,8 +88,9 @@ def test_by_hand(cell):
 
 
 def test_exact_adder():
-    result = enumerate_cell("exact", metrics.EXACT)
-    assert (result.wrong_bits, result.red, result.largest, result.mean) == (0, 0, 0, 0)
+    result = enumerate_cell("FA", metrics.ADDERS["FA"])
+    assert (result.er_sum, result.er_cout, result.wrong_bits, result.red, result.largest, result.mean) == \
+        (0, 0, 0, 0, 0, 0)
 
 
 # Sum = A^B^C and Cout = C written another way must give the same vectors.
@@ -294,7 +295,8 @@ def test_table(capsys):
     assert rows[1:] == [["LCAFA1", "0", "2/8", "2", "2/16", "2", "0.500"],
                         ["LCAFA2", "2/8", "2/8", "4", "4/16", "2", "0.750"],
                         ["LCAFA3", "2/8", "2/8", "4", "4/16", "2", "0.750"],
-                        ["LCAFA4", "0", "2/8", "2", "2/16", "2", "0.500"]]
+                        ["LCAFA4", "0", "2/8", "2", "2/16", "2", "0.500"],
+                        ["FA", "0", "0", "0", "0", "0", "0.000"]]
 
 
 def test_report_written(tmp_path):

@@ -23,10 +23,10 @@ def library_cells():
 
 def test_drawn_cells_match_enumerator(tmp_path):
     drawn = simulate.drawn(library_cells())
-    assert "rosum_lcafa2_1" in drawn
+    assert {"rosum_lcafa2_1", "rosum_fa_1"} <= set(drawn)
     for cell in drawn:
         name = simulate.CELLS[cell]
-        enumerated = metrics.enumerate_cell(name, metrics.CELLS[name])
+        enumerated = metrics.enumerate_cell(name, metrics.ADDERS[name])
         assert simulate.mismatches(VERILOG, cell, enumerated, tmp_path) == []
 
 
@@ -39,7 +39,7 @@ def test_lcafa2_second_form(tmp_path):
 
 
 def test_every_enumerated_cell_is_a_library_name():
-    assert sorted(simulate.CELLS) == [f"rosum_lcafa{k}_1" for k in range(1, 5)]
+    assert sorted(simulate.CELLS) == ["rosum_fa_1"] + [f"rosum_lcafa{k}_1" for k in range(1, 5)]
 
 
 # ---- the harness on stand-in models ------------------------------------------

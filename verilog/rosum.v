@@ -6,6 +6,32 @@
 
 `timescale 1ns / 1ps
 
+module rosum_fa_1 (
+    input  A,
+    input  B,
+    input  C,
+    output SUM,
+    output COUT
+);
+
+    assign SUM = A ^ B ^ C;
+    assign COUT = A & B | B & C | C & A;
+
+    specify
+        if ((B == 1'b0 && C == 1'b0) || (B == 1'b1 && C == 1'b1)) (A => SUM) = (0.3282, 0.3624);
+        if ((B == 1'b0 && C == 1'b1) || (B == 1'b1 && C == 1'b0)) (A => SUM) = (0.3786, 0.3598);
+        if ((B == 1'b0 && C == 1'b1) || (B == 1'b1 && C == 1'b0)) (A => COUT) = (0.356, 0.3308);
+        if ((A == 1'b0 && C == 1'b0) || (A == 1'b1 && C == 1'b1)) (B => SUM) = (0.3245, 0.3647);
+        if ((A == 1'b0 && C == 1'b1) || (A == 1'b1 && C == 1'b0)) (B => SUM) = (0.381, 0.3561);
+        if ((A == 1'b0 && C == 1'b1) || (A == 1'b1 && C == 1'b0)) (B => COUT) = (0.3523, 0.3265);
+        if ((A == 1'b0 && B == 1'b0) || (A == 1'b1 && B == 1'b1)) (C => SUM) = (0.2165, 0.2287);
+        if ((A == 1'b0 && B == 1'b1) || (A == 1'b1 && B == 1'b0)) (C => SUM) = (0.2719, 0.2594);
+        if (A == 1'b0 && B == 1'b1) (C => COUT) = (0.2175, 0.2326);
+        if (A == 1'b1 && B == 1'b0) (C => COUT) = (0.2175, 0.2326);
+    endspecify
+
+endmodule
+
 module rosum_lcafa1_1 (
     input  A,
     input  B,

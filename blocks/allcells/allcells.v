@@ -12,7 +12,9 @@ module allcells (
     input  [2:0] lcafa4_d,
     output [1:0] lcafa4_q,
     input  [2:0] lcafa1_d,
-    output [1:0] lcafa1_q
+    output [1:0] lcafa1_q,
+    input  [2:0] fa_d,
+    output [1:0] fa_q
 );
 
     // ---- rosum_xor2tg_1 ------------------------------------------------------
@@ -74,5 +76,20 @@ module allcells (
 
     sg13g2_dfrbp_1 u_lcafa1_sum  (.CLK(clk), .RESET_B(rst_n), .D(lcafa1_sum), .Q(lcafa1_q[0]), .Q_N());
     sg13g2_dfrbp_1 u_lcafa1_cout (.CLK(clk), .RESET_B(rst_n), .D(lcafa1_cout), .Q(lcafa1_q[1]), .Q_N());
+
+    // ---- rosum_fa_1 ----------------------------------------------------------
+
+    wire [2:0] fa_in;
+    wire       fa_sum;
+    wire       fa_cout;
+
+    sg13g2_dfrbp_1 u_fa_a (.CLK(clk), .RESET_B(rst_n), .D(fa_d[0]), .Q(fa_in[0]), .Q_N());
+    sg13g2_dfrbp_1 u_fa_b (.CLK(clk), .RESET_B(rst_n), .D(fa_d[1]), .Q(fa_in[1]), .Q_N());
+    sg13g2_dfrbp_1 u_fa_c (.CLK(clk), .RESET_B(rst_n), .D(fa_d[2]), .Q(fa_in[2]), .Q_N());
+
+    rosum_fa_1 u_fa (.A(fa_in[0]), .B(fa_in[1]), .C(fa_in[2]), .SUM(fa_sum), .COUT(fa_cout));
+
+    sg13g2_dfrbp_1 u_fa_sum  (.CLK(clk), .RESET_B(rst_n), .D(fa_sum), .Q(fa_q[0]), .Q_N());
+    sg13g2_dfrbp_1 u_fa_cout (.CLK(clk), .RESET_B(rst_n), .D(fa_cout), .Q(fa_q[1]), .Q_N());
 
 endmodule

@@ -30,5 +30,13 @@ Metal2 tracks. No narrower arrangement has been tried yet."""
 [[miss]]
 row    = "rosum_fa_1_area"
 cell   = "rosum_fa_1"
+sites  = 36
+area   = 65.3184
 limit  = 32.6592
-reason = """Not drawn yet, so it has no LEF abstract."""
+reason = """Drawn in 36 sites against the target of 18, with 32 transistors \
+(the COUT inverter as two fingers). The XNOR and the SUM inverter stand at \
+the two ends so that no wire crosses them, and every stage between them is \
+small enough for poly to pass above and below it. The four gaps where \
+wires change lanes are 2.5 um wider than plain diffusion breaks, about 5 \
+sites, and the pin bars of C and COUT beside supply straps take about 1 \
+site more. No narrower arrangement has been tried yet."""

@@ -42,7 +42,7 @@ The tools that the project needs are listed below.
 
 ## 5. Cells
 
-The cells built so far are listed below. Width and transistor count are printed by `python3 -m rosum.layout`, and the area is the figure CELL.area_um2 of the lvs check of `signoff run signoff/rosum.toml`, both from the runs of 2026-12-20 that produced the committed LEF. The width targets are 9 sites for rosum_xor2tg_1 and 14 for rosum_lcafa2_1, and both are missed (signoff/pending).
+The cells built so far are listed below. Width and transistor count are printed by `python3 -m rosum.layout`, and the area is the figure CELL.area_um2 of the lvs check of `signoff run signoff/rosum.toml`, both from the runs of 2026-12-20 that produced the committed LEF. The width targets are 9 sites for rosum_xor2tg_1, 14 for rosum_lcafa2_1 and 18 for rosum_fa_1, and all three are missed (signoff/pending).
 
 | Cell | Function | Width (sites) | Width (um) | Area (um2) | Transistors | Paper's transistors |
 |---|---|---|---|---|---|---|
@@ -50,6 +50,7 @@ The cells built so far are listed below. Width and transistor count are printed 
 | rosum_lcafa1_1 | SUM = A ^ B ^ C, COUT = C | 24 | 11.52 | 43.55 | 24 | 8 |
 | rosum_lcafa2_1 | SUM = (A ^ B) !C + !B C, COUT = C | 18 | 8.64 | 32.66 | 20 | 9 |
 | rosum_lcafa4_1 | SUM = (A ^ B) !C + !(A ^ B) C, COUT = C | 20 | 9.60 | 36.29 | 20 | 12 |
+| rosum_fa_1 | SUM = A ^ B ^ C, COUT = AB + BC + CA | 36 | 17.28 | 65.32 | 32 | none |
 
 The sign-off spec check reads the area of a cell at its GDS bounding box, which takes in the NWell past the cell edges (23.18 um2 for rosum_xor2tg_1), so the width rows can't pass there at any width. `python3 -m rosum.area` stands in. It reads SIZE from each LEF abstract and prints every width row as met or missed, and tests/test_area.py holds the misses to the list in tests/cases/area_misses.toml.
 
@@ -62,13 +63,15 @@ The figures below are read from the committed Liberty files and, for sg13g2_xor2
 | sg13g2_xor2_1 | typ_1p20V_25C | 241.8 | 219.6 | 8.2 to 15.6 | 185 | A 5.7, B 5.1 |
 | rosum_lcafa2_1 | typ_1p20V_25C | 376.9 | 410.6 | 8.1 to 29.9 | 298 | A 4.0, B 2.3, C 4.9 |
 | rosum_lcafa4_1 | typ_1p20V_25C | 387.2 | 460.3 | 8.4 to 32.8 | 353 | A 4.1, B 4.0, C 5.0 |
+| rosum_fa_1 | typ_1p20V_25C | 381.0 | 112.9 | 20.2 to 64.9 | 490 | A 3.9, B 4.1, C 2.4 |
 | rosum_xor2tg_1 | slow_1p08V_125C | 309.5 | 344.1 | 7.7 to 18.7 | 1549 | A 3.3, B 4.7 |
 | rosum_lcafa1_1 | slow_1p08V_125C | 451.2 | 350.9 | 15.2 to 28.4 | 2750 | A 3.8, B 4.0, C 2.6 |
 | sg13g2_xor2_1 | slow_1p08V_125C | 362.1 | 338.6 | 6.8 to 12.5 | 862 | A 5.3, B 4.8 |
 | rosum_lcafa2_1 | slow_1p08V_125C | 583.6 | 642.2 | 6.7 to 24.4 | 1829 | A 3.8, B 2.3, C 4.8 |
 | rosum_lcafa4_1 | slow_1p08V_125C | 602.4 | 717.7 | 6.9 to 26.9 | 2223 | A 3.9, B 3.9, C 4.8 |
+| rosum_fa_1 | slow_1p08V_125C | 590.6 | 176.3 | 16.5 to 52.7 | 2913 | A 3.8, B 4.0, C 2.3 |
 
-The rosum_lcafa1_1, rosum_lcafa2_1 and rosum_lcafa4_1 figures were read from the Liberty files characterised on 2026-12-20, which the committed ones equal. Its worst delay is that of B to SUM with A and C low, where the XNOR's series PMOS pair pulls X up through the transmission gate.
+The rosum_lcafa1_1, rosum_lcafa2_1, rosum_lcafa4_1 and rosum_fa_1 figures were read from the Liberty files characterised on 2026-12-20, which the committed ones equal. Its worst delay is that of B to SUM with A and C low, where the XNOR's series PMOS pair pulls X up through the transmission gate.
 
 rosum_xor2tg_1 passes A through two inverters (An, Ab) and B through one (Bn). One transmission gate passes An while B is high and the other passes Ab while B is low, so every input pin reaches gates only and X is driven through one transmission gate from a static inverter. The transmission gates and the A and An inverters have the widths of sg13g2_inv_1 (NMOS 0.74 um, PMOS 1.12 um). The B inverter drives only the four gates of the pair and is 0.55 um and 0.84 um.
 
@@ -81,6 +84,19 @@ The cell is laid out in four strips: the B inverter, the NAND with half of the O
 rosum_lcafa4_1 selects between the XOR of A and B and its complement by C, as the paper's LCAFA4 does, so SUM = A ^ B ^ C. An XNOR of A and B (a NAND2 and an OAI21, 10 transistors) gives XN, and an inverter gives X. The transmission gates pass XN while C is high and X while C is low, and the C and COUT inverters are those of rosum_lcafa2_1, which makes 20 transistors against the paper's 12. The paper's cell passes input pins through its gates, which the circuit rules forbid. The left part follows rosum_xor2tg_1, with the C inverter beside the gates and the X inverter beside the C-low gate. XN leaves its gate along the top lane, drops over the X inverter's gate and goes on through the channel to the XNOR, whose NMOS stand against the rail as in rosum_lcafa2_1. B joins the two B gates of the XNOR in poly along the top of the cell. The cell is 20 sites wide, because the A and B pin bars each need a Metal2 track clear of the M wire and the supply contacts beside them.
 
 rosum_lcafa1_1 has the function of rosum_lcafa4_1 with a circuit of its own, two cascaded XOR stages. The XNOR of rosum_lcafa4_1 gives XN = XNOR(A, B), and XN with its complement X steers a transmission-gate XOR of C laid out as rosum_xor2tg_1, which passes Cb = C while A equals B and Cn2 = !C otherwise. Cb and Cn2 come from two inverters after the C inverter, so no stage that drives SUM through a gate feeds the COUT inverter. The paper's LCAFA1 is an 8-transistor XOR3 that passes its inputs through pass transistors, and this one has 24: the XNOR (10), the X inverter (2), the two gates (4), the Cb and Cn2 inverters (4) and the C and COUT inverters (4). It is the widest LCAFA cell at 24 sites, because the pin bars of A and B and the SUM bar each need a Metal2 track clear of the wires beside them, but it is the fastest to SUM, since its data nodes come from inverters with the widths of sg13g2_inv_1.
+
+rosum_fa_1 is the exact adder, two selections steered by the XOR of A and B as the plan proposes, each followed by an inverter. The XNOR of rosum_lcafa4_1 gives XN = XNOR(A, B) and, inside it, M = NAND(A, B), and two inverters give X, one for each pair of transmission gates. One pair forms SUMN = X ? Cb : Cn and the other COUTN = X ? Cn : M, where Cn comes from the C inverter, Cb from an inverter after it, and M equals !A wherever A equals B. SUM and COUT are inverters of SUMN and COUTN with the widths of sg13g2_inv_1, the COUT one drawn as two fingers of 0.37 um and 0.56 um. No output is driven through a transmission gate, so no stage that drives one output feeds the other (rule 6 of "rosum architecture", Section 2.2, and DR-8). It has 32 transistors against the plan's estimate of 24 to 28: the XNOR (10), the two X inverters (4), the C and Cb inverters (4), the four gates (8) and the output inverters (6, counting both fingers). The M-gated NMOS of the XNOR is 0.74 um and the X inverters are 0.42 um and 0.64 um, which took the worst delay at the typical corner from 397.5 ps to 381.0 ps between the two characterisation runs of 2026-12-20, by a lighter XN. Every other internal device is 0.55 um and 0.84 um.
+
+The XNOR stands at the left end of rosum_fa_1 and the SUM inverter at the right end, so that no wire crosses either. Every stage between them is small enough for poly to pass above its PMOS and below its NMOS, which is why the COUT inverter is drawn as two fingers. XN leaves the XNOR along the top poly lane and M along the bottom one, both over the COUT inverter, and XN then runs as one zigzag of poly through both pairs and the gates of both X inverters. Each X inverter reaches the far gate of its pair along the bottom poly lane, Cn runs along the top poly lane from the Cb inverter to the COUT pair, and COUTN and SUMN leave their pairs along the bottom Metal1 lane. The cell is 36 sites wide against the target of 18. The four gaps where wires change lanes are 2.5 um wider than plain diffusion breaks, about 5 sites, the C and COUT pin bars beside supply straps take about 1 site more, and the cell has six diffusion breaks in all.
+
+The kit mapping of the full adder that sets the targets, sg13g2_a21o_1, sg13g2_and2_1 and two sg13g2_xor2_1, is set beside rosum_fa_1 in the table below. blocks/fa_mapping holds both as netlists, and `sta -no_init -exit blocks/fa_mapping/delay.tcl` reads both at the datasheet point of the typical corner, rosum_fa_1 from the committed Liberty and the mapping from the kit's. The delays are those of that run on 2026-12-20, the worst over every input edge to SUM and COUT. The mapping's energy is the sum of its four cells' ranges read from the kit's Liberty as in the table above, so each event is booked with every cell switching. The two Liberty files come from different characterisers, and ours reads kit cells 2 to 13 % faster than the kit's Liberty (Section 6), so the comparison by one characteriser is left to the datasheet that signoff/pending lists.
+
+| Design | Width (sites) | Area (um2) | Transistors | Worst delay (ps) | Energy (fJ) |
+|---|---|---|---|---|---|
+| rosum_fa_1 | 36 | 65.32 | 32 | 381.0, B to SUM | 20.2 to 64.9 |
+| sg13g2_a21o_1, sg13g2_and2_1, two sg13g2_xor2_1 | 28 | 50.80 | 34 | 405.3, A to SUM | 41.3 to 62.5 |
+
+rosum_fa_1 meets the plan's delay target, the mapping's worst delay, by 24.3 ps in this run, and misses its width target by 18 sites and the mapping's width by 8.
 
 doc/lcafa1_lcafa4.rst, generated by `python3 -m rosum.compare`, sets rosum_lcafa1_1 and rosum_lcafa4_1 beside each other and beside the kit mapping of the same function (two sg13g2_xnor2_1), at both corners. Its cell figures come from the committed Liberty files and its mapping figures from OpenSTA on the kit's Liberty, and tests/test_compare.py holds the OpenSTA delay of one stage to the kit's table entry. In the report of 2026-12-20, rosum_lcafa1_1 is the faster from every input to SUM (290.6 ps against 387.2 ps from the slower of A and B at the typical corner), and rosum_lcafa4_1 is 4 sites narrower, takes less switching energy and leaks less. The kit mapping is faster from C to SUM than either (216.2 ps), at 16 sites, because it needs no stage for COUT and no inverter for the complement of the selection.
 
@@ -160,7 +176,7 @@ The design area without fill is 1314 um2, 11 % of the core. The core is kept nea
 
 ## 8. Error metrics
 
-rosum/metrics.py enumerates LCAFA1 to LCAFA4 over their 8 input vectors against the exact full adder. Its equations are written from "Design of Low-Cost Approximate CMOS Full Adders" (Section III.A, equations 4 to 11), a second time and independently of cells/library.toml. `python3 -m rosum.metrics` prints the figures below, which are those of the run of 2026-12-19.
+rosum/metrics.py enumerates LCAFA1 to LCAFA4 over their 8 input vectors against the exact full adder, and the exact adder itself (FA), whose figures must all be zero. Its equations are written from "Design of Low-Cost Approximate CMOS Full Adders" (Section III.A, equations 4 to 11), a second time and independently of cells/library.toml. `python3 -m rosum.metrics` prints the figures below, which are those of the run of 2026-12-20.
 
 | Cell | ER(Sum) | ER(Cout) | Wrong bits | RED | Largest ED | Mean ED |
 |---|---|---|---|---|---|---|
@@ -168,8 +184,9 @@ rosum/metrics.py enumerates LCAFA1 to LCAFA4 over their 8 input vectors against 
 | LCAFA2 | 2/8 | 2/8 | 4 | 4/16 | 2 | 0.750 |
 | LCAFA3 | 2/8 | 2/8 | 4 | 4/16 | 2 | 0.750 |
 | LCAFA4 | 0 | 2/8 | 2 | 2/16 | 2 | 0.500 |
+| FA | 0 | 0 | 0 | 0 | 0 | 0.000 |
 
-The paper's rows of Tables II and IV are kept in tests/fixtures/paper_tables.toml, and `python3 -m rosum.metrics --report doc/paper_comparison.rst` writes the comparison. The largest error distance by equation 1, with R = 2 Cout + Sum, is 2 for LCAFA2 and LCAFA3 against the 4 of Table IV, whose ED equals the count of wrong output bits. These two mismatches are listed with their reasons in tests/cases/paper_mismatches.toml, and tests/test_metrics.py fails when the mismatches found differ from that list. The sign-off fault metrics_swap_weights swaps the weights of Sum and Cout in a copy, which moves the largest distance of LCAFA1 and LCAFA4 to 1, and the comparison catches it. tests/test_simulate.py runs the Verilog model of each drawn LCAFA cell in Icarus over the 8 vectors and compares it with the enumerator. It runs on every LCAFA cell drawn so far (rosum_lcafa1_1, rosum_lcafa2_1 and rosum_lcafa4_1) and on the stand-in models of tests/cases/verilog/lcafa_case.v, where a wrong model is caught. The same test also holds the model of rosum_lcafa2_1 to a second form of its sum, SUM = B ^ (A | C), written apart from the paper's equations.
+The paper's rows of Tables II and IV are kept in tests/fixtures/paper_tables.toml, and `python3 -m rosum.metrics --report doc/paper_comparison.rst` writes the comparison. The largest error distance by equation 1, with R = 2 Cout + Sum, is 2 for LCAFA2 and LCAFA3 against the 4 of Table IV, whose ED equals the count of wrong output bits. These two mismatches are listed with their reasons in tests/cases/paper_mismatches.toml, and tests/test_metrics.py fails when the mismatches found differ from that list. The sign-off fault metrics_swap_weights swaps the weights of Sum and Cout in a copy, which moves the largest distance of LCAFA1 and LCAFA4 to 1, and the comparison catches it. tests/test_simulate.py runs the Verilog model of each drawn adder in Icarus over the 8 vectors and compares it with the enumerator. It runs on every adder drawn so far (rosum_lcafa1_1, rosum_lcafa2_1, rosum_lcafa4_1 and rosum_fa_1) and on the stand-in models of tests/cases/verilog/lcafa_case.v, where a wrong model is caught. The same test also holds the model of rosum_lcafa2_1 to a second form of its sum, SUM = B ^ (A | C), written apart from the paper's equations.
 
 ## 9. Repository
 
@@ -180,7 +197,7 @@ The folders of the repository are listed below.
 | tech/ | the rule table |
 | cells/ | library.toml, the layout description and the schematic of each cell |
 | rosum/ | the Python package (generator, LEF writer, characteriser, view writers, bench writer, error enumerator and area check) |
-| blocks/ | the allcells block: RTL, constraints, flow settings and routing tracks |
+| blocks/ | the allcells block (RTL, constraints, flow settings and routing tracks), and rosum_fa_1 with its kit mapping for OpenSTA |
 | benches/ | the generated swing bench |
 | lef/ | committed LEF views, copies of the built ones |
 | lib/ | committed Liberty files, copies of the built ones |
