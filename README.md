@@ -19,7 +19,7 @@ The whole set-up is two commands, run from the repository's root with PDK_ROOT p
 
 The project needs the `signoff` command installed on the machine. `make test` runs `signoff run signoff/rosum.toml`, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending, which is the one list of what is not met. `make test` passes on OPEN, but a release is cut only with SIGNOFF PASS and an empty list. SIGNOFF FAIL makes `make test` fail, as a failing pytest test does.
 
-CI runs `bash .ci/run` in a fresh clone. Its latest run, on 2026-12-20 on a machine of 8 cores in a clone of commit 3721a11 with an empty HOME and the shared folder beside it, took 7 min 26 s, of which the allcells flow took 73 s. It ended SIGNOFF OPEN, with lock, lef, original, rebuilt, liberty, lvs, pex, drc, logic, arcs, routed, abutment and faults passing and spec open on the three width rows that signoff/pending lists. Goals was not applicable, because no goal has a bound. signoff/pending still lists every cell, fault, test and study of the specification that is not built, so no release is cut. The script installs pytest (and make or patch where they are missing), stops with a message that names any missing tool or kit, and then runs `make test`.
+CI runs `bash .ci/run` in a fresh clone. Its latest run, on 2026-12-20 on a machine of 8 cores in a clone of commit c497492 with an empty HOME and the shared folder beside it, took 11 min 33 s, of which the allcells flow took 91 s. It ended SIGNOFF OPEN, with lock, lef, original, rebuilt, liberty, lvs, pex, drc, logic, arcs, routed, abutment and faults passing and spec open on the three width rows that signoff/pending lists. Goals was not applicable, because no goal has a bound. signoff/pending still lists every cell, fault, test and study of the specification that is not built, so no release is cut. The script installs pytest (and make or patch where they are missing), stops with a message that names any missing tool or kit, and then runs `make test`.
 
 The faults check plants each fault of the specification in a copy of the project and holds the named check to failing on it. tests/faults/lcafa2_swap_ab.patch swaps pins A and B in the layout description of rosum_lcafa2_1, and tests/faults/lcafa2_swap_c.patch swaps the C and Cn gate nets of the transmission gate that passes X. Each has one entry that must fail lvs and one that must fail logic, and each entry rebuilds the GDS of that cell alone with `python3 -m rosum.layout rosum_lcafa2_1`, because `signoff extract` stops on the LVS mismatch. tests/faults/metrics_swap_weights.patch swaps the weights of Sum and Cout in the enumerator and must fail the paper comparison. All five were caught in the `signoff run --only faults` of 2026-12-20.
 
@@ -118,16 +118,18 @@ The run counts are listed below, as printed by `python3 -m rosum.char` in the CI
 
 | Cell | Corner | Timing groups | Tasks | Transients | CPU seconds |
 |---|---|---|---|---|---|
-| rosum_xor2tg_1 | typ_1p20V_25C | 4 | 12 | 408 | 32.9 |
-| rosum_xor2tg_1 | slow_1p08V_125C | 4 | 12 | 408 | 33.9 |
-| rosum_lcafa1_1 | typ_1p20V_25C | 11 | 38 | 1142 | 297.0 |
-| rosum_lcafa1_1 | slow_1p08V_125C | 14 | 44 | 1436 | 336.8 |
-| rosum_lcafa2_1 | typ_1p20V_25C | 10 | 34 | 1056 | 233.1 |
-| rosum_lcafa2_1 | slow_1p08V_125C | 10 | 34 | 1056 | 259.3 |
-| rosum_lcafa4_1 | typ_1p20V_25C | 15 | 46 | 1534 | 271.4 |
-| rosum_lcafa4_1 | slow_1p08V_125C | 14 | 44 | 1436 | 287.4 |
+| rosum_xor2tg_1 | typ_1p20V_25C | 4 | 12 | 408 | 34.6 |
+| rosum_xor2tg_1 | slow_1p08V_125C | 4 | 12 | 408 | 40.4 |
+| rosum_lcafa1_1 | typ_1p20V_25C | 11 | 38 | 1142 | 334.1 |
+| rosum_lcafa1_1 | slow_1p08V_125C | 14 | 44 | 1436 | 388.1 |
+| rosum_lcafa2_1 | typ_1p20V_25C | 10 | 34 | 1056 | 276.5 |
+| rosum_lcafa2_1 | slow_1p08V_125C | 10 | 34 | 1056 | 292.8 |
+| rosum_lcafa4_1 | typ_1p20V_25C | 15 | 46 | 1534 | 332.8 |
+| rosum_lcafa4_1 | slow_1p08V_125C | 14 | 44 | 1436 | 342.4 |
+| rosum_fa_1 | typ_1p20V_25C | 10 | 38 | 1052 | 509.8 |
+| rosum_fa_1 | slow_1p08V_125C | 10 | 38 | 1052 | 516.7 |
 
-rosum_lcafa2_1, the first 20-transistor cell, took 492.4 CPU seconds for 2,112 transients at both corners, 0.23 s a transient, and the three LCAFA cells took 492 to 634 CPU seconds each. The release 3 budget of "rosum architecture" (Section 8) is planned from these figures. The fourth LCAFA cell is taken at their mean of 562 CPU seconds, rosum_fa_1 and rosum_fa_2 at one and a half times it, rosum_maj3_1 at 0.6 times, rosum_xnor2tg_1 at the cost of rosum_xor2tg_1 and rosum_ha_1 at two and a half times that. The ten cells then need about 4,600 CPU seconds, 38 minutes on 2 cores. With about 2 minutes for installation and the tests, 1 for generation and extraction, 4 for the allcells flow, 10 for the sign-off run and the 6 that the plan gives the lpaa16 study, CI on 2 cores comes to about 61 minutes, just over the 60 of the specification. The plan has to be changed before the release 2 cells are added (DR-14), and signoff/pending keeps that as an open row. A run of commit c89a71d, with the same cells, took 14 min 25 s and up to 824 CPU seconds for one cell while other work loaded the machine, so the margin is thin either way.
+The five cells took 3,068 CPU seconds in that run, and rosum_fa_1 alone 1,027 for 2,104 transients at both corners, 0.49 s a transient against the 0.27 s of rosum_lcafa2_1. The release 3 budget of "rosum architecture" (Section 8) planned rosum_fa_1 at one and a half times the mean LCAFA cell, 843 CPU seconds, and it took 22 % more. Taking rosum_lcafa3_1 at the mean of the three LCAFA cells (655), rosum_fa_2 at the cost of rosum_fa_1, rosum_maj3_1 at 0.6 times the LCAFA mean, rosum_xnor2tg_1 at the cost of rosum_xor2tg_1 and rosum_ha_1 at two and a half times that, the ten cells need about 5,400 CPU seconds, 45 minutes on 2 cores. With about 2 minutes for installation and the tests, 1 for generation and extraction, 4 for the allcells flow, 10 for the sign-off run and the 6 that the plan gives the lpaa16 study, CI on 2 cores comes to about 68 minutes, over the 60 of the specification. The plan has to be changed before the release 2 cells are added (DR-14), and signoff/pending keeps that as an open row. The run above took 11 min 33 s on 8 cores, 4 minutes more than the run of 3721a11 with four cells.
 
 verilog/rosum.v holds one module for each cell, with continuous assignments from cells/library.toml and a specify block. Each `when` becomes a conditional path whose (rise, fall) delays are the typical Liberty's cell_rise and cell_fall at the datasheet point. tests/test_specify.py holds every path to its entries and fails on a swapped pair, a wrong state, a missing path or a garbled Liberty.
 
@@ -162,17 +164,17 @@ The settings that differ from the platform's are listed below.
 
 The platform never reads ADDITIONAL_LIBS, so the Liberty is given by corner. DONT_USE_CELLS keeps ABC and the resizer from adding or swapping rosum cells, while the explicit instances stay. Decap cells break rule M1.b, so the rows are filled with fill cells alone.
 
-The cells of the final block are listed below, as the flow's final report gave them in the CI run named in Section 3, whose flow took 73 s on 8 cores.
+The cells of the final block are listed below, as the flow's final report gave them in the CI run named in Section 3, whose flow took 91 s on 8 cores.
 
 | Cells | Count | Area (um2) |
 |---|---|---|
-| rosum_xor2tg_1, rosum_lcafa1_1, rosum_lcafa2_1 and rosum_lcafa4_1 | 4 | 130.64 |
-| sg13g2_dfrbp_1 | 18 | 947.12 |
-| clock buffers and inverters | 7 | 83.47 |
-| timing repair buffers | 21 | 152.41 |
-| fill cells | 2846 | 10,269.50 |
+| rosum_xor2tg_1, rosum_lcafa1_1, rosum_lcafa2_1, rosum_lcafa4_1 and rosum_fa_1 | 5 | 195.96 |
+| sg13g2_dfrbp_1 | 23 | 1,210.20 |
+| clock buffers and inverters | 6 | 78.02 |
+| timing repair buffers | 27 | 195.96 |
+| fill cells | 2745 | 9,903.00 |
 
-The design area without fill is 1314 um2, 11 % of the core. The core is kept near 100 um on a side so that the platform's power ring fits. Sign-off notes that the block's timing, antennas and metal density are not checked in routed, and the project does not check them either.
+The design area without fill is 1680 um2, 15 % of the core. The core is kept near 100 um on a side so that the platform's power ring fits. Sign-off notes that the block's timing, antennas and metal density are not checked in routed, and the project does not check them either.
 
 ## 8. Error metrics
 
