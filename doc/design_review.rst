@@ -265,9 +265,9 @@ The cases are listed below.
        stand at a release, but only through the out_of_reach entry of
        sign-off (Section 3.4).
      - The spec check of sign-off on the area rows of rosum_xor2tg_1,
-       rosum_lcafa2_1 and rosum_fa_1
+       rosum_xnor2tg_1, rosum_maj3_1, rosum_lcafa2_1 and rosum_fa_1
      - Yes (spec rows, with the LEF check of python3 -m rosum.area
-       standing in; rosum_fa_1 not drawn)
+       standing in)
    * - DR-14
      - The 15 minutes of characterisation in the budget counted the 5,900
        transients of one corner only. Release 3 needs about 11,200 transients

@@ -38,8 +38,8 @@ def test_commented_instance_is_not_counted(tmp_path):
 
 def test_cell_outside_the_library(tmp_path):
     block = tmp_path / "allcells.v"
-    block.write_text(BLOCK.read_text().replace("endmodule", "    rosum_maj3_1 u_extra (.A(clk));\nendmodule"))
-    assert blocks.check(LIBRARY, block) == [f"{block}: rosum_maj3_1 is not in {LIBRARY}"]
+    block.write_text(BLOCK.read_text().replace("endmodule", "    rosum_unlisted_1 u_extra (.A(clk));\nendmodule"))
+    assert blocks.check(LIBRARY, block) == [f"{block}: rosum_unlisted_1 is not in {LIBRARY}"]
 
 
 def test_missing_block(tmp_path):

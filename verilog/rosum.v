@@ -116,6 +116,40 @@ module rosum_lcafa4_1 (
 
 endmodule
 
+module rosum_maj3_1 (
+    input  A,
+    input  B,
+    input  C,
+    output X
+);
+
+    assign X = A & B | B & C | C & A;
+
+    specify
+        if ((B == 1'b0 && C == 1'b1) || (B == 1'b1 && C == 1'b0)) (A => X) = (0.3359, 0.2876);
+        if ((A == 1'b0 && C == 1'b1) || (A == 1'b1 && C == 1'b0)) (B => X) = (0.3323, 0.2832);
+        if ((A == 1'b0 && B == 1'b1) || (A == 1'b1 && B == 1'b0)) (C => X) = (0.1897, 0.1977);
+    endspecify
+
+endmodule
+
+module rosum_xnor2tg_1 (
+    input  A,
+    input  B,
+    output Y
+);
+
+    assign Y = !(A ^ B);
+
+    specify
+        if (B == 1'b0) (A => Y) = (0.1909, 0.161);
+        if (B == 1'b1) (A => Y) = (0.2059, 0.1863);
+        if (A == 1'b0) (B => Y) = (0.164, 0.1346);
+        if (A == 1'b1) (B => Y) = (0.1683, 0.1483);
+    endspecify
+
+endmodule
+
 module rosum_xor2tg_1 (
     input  A,
     input  B,

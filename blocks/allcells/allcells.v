@@ -14,7 +14,11 @@ module allcells (
     input  [2:0] lcafa1_d,
     output [1:0] lcafa1_q,
     input  [2:0] fa_d,
-    output [1:0] fa_q
+    output [1:0] fa_q,
+    input  [1:0] xnor2tg_d,
+    output       xnor2tg_q,
+    input  [2:0] maj3_d,
+    output       maj3_q
 );
 
     // ---- rosum_xor2tg_1 ------------------------------------------------------
@@ -91,5 +95,30 @@ module allcells (
 
     sg13g2_dfrbp_1 u_fa_sum  (.CLK(clk), .RESET_B(rst_n), .D(fa_sum), .Q(fa_q[0]), .Q_N());
     sg13g2_dfrbp_1 u_fa_cout (.CLK(clk), .RESET_B(rst_n), .D(fa_cout), .Q(fa_q[1]), .Q_N());
+
+    // ---- rosum_xnor2tg_1 -----------------------------------------------------
+
+    wire [1:0] xnor2tg_in;
+    wire       xnor2tg_y;
+
+    sg13g2_dfrbp_1 u_xnor2tg_a (.CLK(clk), .RESET_B(rst_n), .D(xnor2tg_d[0]), .Q(xnor2tg_in[0]), .Q_N());
+    sg13g2_dfrbp_1 u_xnor2tg_b (.CLK(clk), .RESET_B(rst_n), .D(xnor2tg_d[1]), .Q(xnor2tg_in[1]), .Q_N());
+
+    rosum_xnor2tg_1 u_xnor2tg (.A(xnor2tg_in[0]), .B(xnor2tg_in[1]), .Y(xnor2tg_y));
+
+    sg13g2_dfrbp_1 u_xnor2tg_y (.CLK(clk), .RESET_B(rst_n), .D(xnor2tg_y), .Q(xnor2tg_q), .Q_N());
+
+    // ---- rosum_maj3_1 --------------------------------------------------------
+
+    wire [2:0] maj3_in;
+    wire       maj3_x;
+
+    sg13g2_dfrbp_1 u_maj3_a (.CLK(clk), .RESET_B(rst_n), .D(maj3_d[0]), .Q(maj3_in[0]), .Q_N());
+    sg13g2_dfrbp_1 u_maj3_b (.CLK(clk), .RESET_B(rst_n), .D(maj3_d[1]), .Q(maj3_in[1]), .Q_N());
+    sg13g2_dfrbp_1 u_maj3_c (.CLK(clk), .RESET_B(rst_n), .D(maj3_d[2]), .Q(maj3_in[2]), .Q_N());
+
+    rosum_maj3_1 u_maj3 (.A(maj3_in[0]), .B(maj3_in[1]), .C(maj3_in[2]), .X(maj3_x));
+
+    sg13g2_dfrbp_1 u_maj3_x (.CLK(clk), .RESET_B(rst_n), .D(maj3_x), .Q(maj3_q), .Q_N());
 
 endmodule

@@ -16,6 +16,30 @@ of the An and A inverters and the An output, and the Metal2 track nearest that \
 gap puts the right edge 0.15 um past nine sites."""
 
 [[miss]]
+row    = "rosum_xnor2tg_1_area"
+cell   = "rosum_xnor2tg_1"
+sites  = 11
+area   = 19.9584
+limit  = 16.3296
+reason = """Drawn in 11 sites against the 9 of the plan, one more than \
+rosum_xor2tg_1. The Ab inverter stands beside the gates behind a diffusion \
+break, so that Ab rises to the top lane from its own strap and An reaches \
+TG2 in poly under it, and the A pin bar needs a Metal2 track clear of the \
+supply and An contacts beside it."""
+
+[[miss]]
+row    = "rosum_maj3_1_area"
+cell   = "rosum_maj3_1"
+sites  = 28
+area   = 50.8032
+limit  = 18.144
+reason = """Drawn in 28 sites against the target of 10, as the left part of \
+rosum_fa_1 (the XNOR, the two-finger output inverter, the COUT pair and one X \
+inverter) and a C inverter, 22 transistors. The static mirror majority of 12 \
+transistors was not drawn: in every gate order with a single output node, \
+its A and B gates stand on both sides of that node."""
+
+[[miss]]
 row    = "rosum_lcafa2_1_area"
 cell   = "rosum_lcafa2_1"
 sites  = 18
