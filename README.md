@@ -19,7 +19,7 @@ The whole set-up is two commands, run from the repository's root with PDK_ROOT p
 
 The project needs the `signoff` command installed on the machine. `make test` runs `signoff run signoff/rosum.toml`, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending, which is the one list of what is not met. `make test` passes on OPEN, but a release is cut only with SIGNOFF PASS and an empty list. SIGNOFF FAIL makes `make test` fail, as a failing pytest test does.
 
-CI runs `bash .ci/run` in a fresh clone. Its latest run, on 2026-12-20 on a machine of 8 cores in a clone of commit c497492 with an empty HOME and the shared folder beside it, took 11 min 33 s, of which the allcells flow took 91 s. It ended SIGNOFF OPEN, with lock, lef, original, rebuilt, liberty, lvs, pex, drc, logic, arcs, routed, abutment and faults passing and spec open on the three width rows that signoff/pending lists. Goals was not applicable, because no goal has a bound. signoff/pending still lists every cell, fault, test and study of the specification that is not built, so no release is cut. The script installs pytest (and make or patch where they are missing), stops with a message that names any missing tool or kit, and then runs `make test`.
+CI runs `bash .ci/run` in a fresh clone. Its latest run, on 2026-12-20 on a machine of 8 cores in a clone of commit dc5efdf with an empty HOME and the shared folder beside it, took 11 min 10 s, of which the allcells flow took 81 s. It ended SIGNOFF OPEN, with lock, lef, original, rebuilt, liberty, lvs, pex, drc, logic, arcs, routed, abutment and faults passing and spec open on the five width rows that signoff/pending lists. Goals was not applicable, because no goal has a bound. signoff/pending still lists every cell, fault, test and study of the specification that is not built, so no release is cut. The script installs pytest (and make or patch where they are missing), stops with a message that names any missing tool or kit, and then runs `make test`.
 
 The faults check plants each fault of the specification in a copy of the project and holds the named check to failing on it. tests/faults/lcafa2_swap_ab.patch swaps pins A and B in the layout description of rosum_lcafa2_1, and tests/faults/lcafa2_swap_c.patch swaps the C and Cn gate nets of the transmission gate that passes X. Each has one entry that must fail lvs and one that must fail logic, and each entry rebuilds the GDS of that cell alone with `python3 -m rosum.layout rosum_lcafa2_1`, because `signoff extract` stops on the LVS mismatch. tests/faults/metrics_swap_weights.patch swaps the weights of Sum and Cout in the enumerator and must fail the paper comparison. All five were caught in the `signoff run --only faults` of 2026-12-20.
 
@@ -132,18 +132,22 @@ The run counts are listed below, as printed by `python3 -m rosum.char` in the CI
 
 | Cell | Corner | Timing groups | Tasks | Transients | CPU seconds |
 |---|---|---|---|---|---|
-| rosum_xor2tg_1 | typ_1p20V_25C | 4 | 12 | 408 | 34.6 |
-| rosum_xor2tg_1 | slow_1p08V_125C | 4 | 12 | 408 | 40.4 |
-| rosum_lcafa1_1 | typ_1p20V_25C | 11 | 38 | 1142 | 334.1 |
-| rosum_lcafa1_1 | slow_1p08V_125C | 14 | 44 | 1436 | 388.1 |
-| rosum_lcafa2_1 | typ_1p20V_25C | 10 | 34 | 1056 | 276.5 |
-| rosum_lcafa2_1 | slow_1p08V_125C | 10 | 34 | 1056 | 292.8 |
-| rosum_lcafa4_1 | typ_1p20V_25C | 15 | 46 | 1534 | 332.8 |
-| rosum_lcafa4_1 | slow_1p08V_125C | 14 | 44 | 1436 | 342.4 |
-| rosum_fa_1 | typ_1p20V_25C | 10 | 38 | 1052 | 509.8 |
-| rosum_fa_1 | slow_1p08V_125C | 10 | 38 | 1052 | 516.7 |
+| rosum_xor2tg_1 | typ_1p20V_25C | 4 | 12 | 408 | 31.9 |
+| rosum_xor2tg_1 | slow_1p08V_125C | 4 | 12 | 408 | 35.3 |
+| rosum_lcafa1_1 | typ_1p20V_25C | 11 | 38 | 1142 | 263.6 |
+| rosum_lcafa1_1 | slow_1p08V_125C | 14 | 44 | 1436 | 342.4 |
+| rosum_lcafa2_1 | typ_1p20V_25C | 10 | 34 | 1056 | 240.1 |
+| rosum_lcafa2_1 | slow_1p08V_125C | 10 | 34 | 1056 | 269.6 |
+| rosum_lcafa4_1 | typ_1p20V_25C | 15 | 46 | 1534 | 273.0 |
+| rosum_lcafa4_1 | slow_1p08V_125C | 14 | 44 | 1436 | 308.6 |
+| rosum_fa_1 | typ_1p20V_25C | 10 | 38 | 1052 | 404.2 |
+| rosum_fa_1 | slow_1p08V_125C | 10 | 38 | 1052 | 398.8 |
+| rosum_xnor2tg_1 | typ_1p20V_25C | 4 | 12 | 408 | 34.4 |
+| rosum_xnor2tg_1 | slow_1p08V_125C | 4 | 12 | 408 | 36.7 |
+| rosum_maj3_1 | typ_1p20V_25C | 3 | 18 | 402 | 234.0 |
+| rosum_maj3_1 | slow_1p08V_125C | 4 | 20 | 500 | 226.5 |
 
-The five cells took 3,068 CPU seconds in that run, and rosum_fa_1 alone 1,027 for 2,104 transients at both corners, 0.49 s a transient against the 0.27 s of rosum_lcafa2_1. The release 3 budget of "rosum architecture" (Section 8) planned rosum_fa_1 at one and a half times the mean LCAFA cell, 843 CPU seconds, and it took 22 % more. Taking rosum_lcafa3_1 at the mean of the three LCAFA cells (655), rosum_fa_2 at the cost of rosum_fa_1, rosum_maj3_1 at 0.6 times the LCAFA mean, rosum_xnor2tg_1 at the cost of rosum_xor2tg_1 and rosum_ha_1 at two and a half times that, the ten cells need about 5,400 CPU seconds, 45 minutes on 2 cores. With about 2 minutes for installation and the tests, 1 for generation and extraction, 4 for the allcells flow, 10 for the sign-off run and the 6 that the plan gives the lpaa16 study, CI on 2 cores comes to about 68 minutes, over the 60 of the specification. The plan has to be changed before the release 2 cells are added (DR-14), and signoff/pending keeps that as an open row. The run above took 11 min 33 s on 8 cores, 4 minutes more than the run of 3721a11 with four cells.
+The seven cells took 3,099 CPU seconds in that run. The same work varies between runs: rosum_fa_1 took 803 CPU seconds at both corners there and 1,027 in the run of c497492 on the same day. The release 3 budget of "rosum architecture" (Section 8) planned rosum_fa_1 at one and a half times the mean LCAFA cell, rosum_maj3_1 at 0.6 times it and rosum_xnor2tg_1 at the cost of rosum_xor2tg_1. In the run above rosum_maj3_1 took 461 CPU seconds, 1.4 times the plan's 340 from the mean of 566, and rosum_xnor2tg_1 took 71. Taking rosum_lcafa3_1 at the LCAFA mean, rosum_fa_2 at the cost of rosum_fa_1 and rosum_ha_1 at two and a half times rosum_xor2tg_1, the ten cells need about 4,600 CPU seconds from the run above and about 5,100 with rosum_fa_1 and rosum_fa_2 at the figure of c497492, 39 to 43 minutes on 2 cores. With about 2 minutes for installation and the tests, 1 for generation and extraction, 4 for the allcells flow, 10 for the sign-off run and the 6 that the plan gives the lpaa16 study, CI on 2 cores comes to 62 to 66 minutes, over the 60 of the specification. The plan has to be changed before the rest of release 2 is added (DR-14), and signoff/pending keeps that as an open row.
 
 verilog/rosum.v holds one module for each cell, with continuous assignments from cells/library.toml and a specify block. Each `when` becomes a conditional path whose (rise, fall) delays are the typical Liberty's cell_rise and cell_fall at the datasheet point. tests/test_specify.py holds every path to its entries and fails on a swapped pair, a wrong state, a missing path or a garbled Liberty.
 
@@ -178,17 +182,17 @@ The settings that differ from the platform's are listed below.
 
 The platform never reads ADDITIONAL_LIBS, so the Liberty is given by corner. DONT_USE_CELLS keeps ABC and the resizer from adding or swapping rosum cells, while the explicit instances stay. Decap cells break rule M1.b, so the rows are filled with fill cells alone.
 
-The cells of the final block are listed below, as the flow's final report gave them in the CI run named in Section 3, whose flow took 91 s on 8 cores.
+The cells of the final block are listed below, as the flow's final report gave them in the CI run named in Section 3, whose flow took 81 s on 8 cores.
 
 | Cells | Count | Area (um2) |
 |---|---|---|
-| rosum_xor2tg_1, rosum_lcafa1_1, rosum_lcafa2_1, rosum_lcafa4_1 and rosum_fa_1 | 5 | 195.96 |
-| sg13g2_dfrbp_1 | 23 | 1,210.20 |
-| clock buffers and inverters | 6 | 78.02 |
-| timing repair buffers | 27 | 195.96 |
-| fill cells | 2745 | 9,903.00 |
+| rosum_xor2tg_1, rosum_xnor2tg_1, rosum_lcafa1_1, rosum_lcafa2_1, rosum_lcafa4_1, rosum_fa_1 and rosum_maj3_1 | 7 | 266.72 |
+| sg13g2_dfrbp_1 | 30 | 1,578.53 |
+| clock buffers and inverters | 11 | 141.53 |
+| timing repair buffers | 35 | 254.02 |
+| fill cells | 2601 | 9,342.35 |
 
-The design area without fill is 1680 um2, 15 % of the core. The core is kept near 100 um on a side so that the platform's power ring fits. Sign-off notes that the block's timing, antennas and metal density are not checked in routed, and the project does not check them either.
+The design area without fill is 2241 um2, 19 % of the core. The core is kept near 100 um on a side so that the platform's power ring fits. Sign-off notes that the block's timing, antennas and metal density are not checked in routed, and the project does not check them either.
 
 ## 8. Error metrics
 
