@@ -31,3 +31,19 @@ def widen(result):
         for tables in arc.tables.values():
             for kind in tables:
                 tables[kind] = [row * 7 for row in tables[kind]] * 7
+
+
+def own_netlist(folder):
+    """Y and Z each from a stage of their own: an inverter, and two inverters in series."""
+    path = folder / "rosum_case_own.spice"
+    path.write_text("\n".join([
+        "* Y and Z each from a stage of their own",
+        f".include {EXTRACTED / 'sg13g2_inv_1.spice'}",
+        ".subckt rosum_case_own A Y Z VDD VSS",
+        "X1 Y A VDD VSS sg13g2_inv_1",
+        "X2 n A VDD VSS sg13g2_inv_1",
+        "X3 Z n VDD VSS sg13g2_inv_1",
+        ".ends rosum_case_own",
+        "",
+    ]))
+    return path

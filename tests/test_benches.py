@@ -3,13 +3,17 @@
 # ----------------------------------------------------------------------------
 
 import re
+import subprocess
 import tomllib
 from pathlib import Path
 
 import pytest
 
 from rosum import benches
+from rosum.char.corners import load_corners
+from rosum.char.deck import pdk_root, spiceinit
 from rosum.char.logic import CharError, cell_logic, load_library
+from stand_ins import own_netlist, pair_netlist
 
 ROOT = Path(__file__).resolve().parents[1]
 LIBRARY = ROOT / "cells" / "library.toml"
@@ -53,3 +57,96 @@ def test_every_output_has_both_rows():
             net = f"{cell.name}_{output}".lower()
             assert rows[f"swing.{net}_low"]["max"] == 0.05
             assert rows[f"swing.{net}_high"]["min"] == 0.95
+
+
+# ---- two-output load bench --------------------------------------------------
+
+def pair_logic(name):
+    return cell_logic(name, ["A"], {"Y": "!A", "Z": "A"}, ["A", "Y", "Z", "VDD", "VSS"])
+
+
+def test_arcs_follow_the_function():
+    cell = cell_logic("rosum_case_ha", ["A", "B"], {"S": "A ^ B", "C": "A & B"}, ["A", "B", "S", "C", "VDD", "VSS"])
+    names = [arc.figure(cell) for arc in benches.load_arcs(cell)]
+    assert names == [
+        "rosum_case_ha_s_a_b0_rise", "rosum_case_ha_s_a_b0_fall", "rosum_case_ha_s_a_b1_rise",
+        "rosum_case_ha_s_a_b1_fall", "rosum_case_ha_s_b_a0_rise", "rosum_case_ha_s_b_a0_fall",
+        "rosum_case_ha_s_b_a1_rise", "rosum_case_ha_s_b_a1_fall",
+        "rosum_case_ha_c_a_b1_rise", "rosum_case_ha_c_a_b1_fall", "rosum_case_ha_c_b_a1_rise",
+        "rosum_case_ha_c_b_a1_fall"]
+    # with B high, A rising makes S fall and C rise
+    arc = benches.load_arcs(cell)[2]
+    assert (arc.pin, arc.side, arc.input_rising, arc.output_rising) == ("A", (("B", 1),), True, False)
+
+
+def test_one_output_is_refused():
+    cell = cell_logic("rosum_case_inv", ["A"], {"Y": "!A"}, ["A", "Y", "VDD", "VSS"])
+    with pytest.raises(CharError, match="rosum_case_inv: the load bench needs two outputs, not 1"):
+        benches.load_arcs(cell)
+    assert benches.two_output_cells([cell]) == []
+
+
+def test_garbled_library_fails(tmp_path, capsys):
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "library.toml").write_text('[cell.rosum_case]\ninputs = ["A"]\noutputs = { Y = "!A & " }\n'
+                                                     'ports = "A Y VDD VSS"\n')
+    assert benches.main(["--root", str(tmp_path)]) == 1
+    assert "error:" in capsys.readouterr().err
+    assert not (tmp_path / "build").exists()
+
+
+def test_committed_load_views_are_current():
+    pairs = benches.two_output_cells(load_library(LIBRARY))
+    for cell in pairs:
+        assert (ROOT / "benches" / f"loads_{cell.name}.sp").read_text() == benches.loads_deck(cell)
+    assert (ROOT / "signoff" / "loads.toml").read_text() == benches.loads_rows(pairs)
+    config = tomllib.loads(CONFIG.read_text())
+    assert "signoff/loads.toml" in config["include"]
+
+
+def test_every_arc_has_its_row():
+    rows = tomllib.loads((ROOT / "signoff" / "loads.toml").read_text())
+    pairs = benches.two_output_cells(load_library(LIBRARY))
+    figures = {f"loads_{cell.name}.{arc.figure(cell)}" for cell in pairs for arc in benches.load_arcs(cell)}
+    assert {row["figure"] for row in rows["spec"]} == figures
+    assert all(row["max"] == 1 for row in rows["spec"])
+    assert rows["bench"] == [{"name": f"loads_{cell.name}", "deck": f"benches/loads_{cell.name}.sp"} for cell in pairs]
+
+
+# The stand-ins run in ngspice at the typical corner. In rosum_case_pair the
+# inverter that drives Y also drives the inverter of Z, so the load on Y
+# delays Z; in rosum_case_own each output has a stage of its own.
+def run_loads(cell, netlist, folder):
+    corner = load_corners(ROOT / "signoff" / "rosum.limits.toml", ["typ_1p20V_25C"])[0]
+    deck = folder / "loads.sp"
+    deck.write_text("\n".join([
+        f"* load bench on {cell.name}",
+        f".lib {pdk_root()}/libs.tech/ngspice/models/cornerMOSlv.lib {corner.models}",
+        f".temp {corner.temp:g}",
+        f".param vdd={corner.vdd:g}",
+        f".include {netlist}",
+        *benches.loads_deck(cell).splitlines()[1:],
+    ]))
+    (folder / ".spiceinit").write_text(spiceinit())
+    process = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=600)
+    assert process.returncode == 0, process.stdout[-2000:] + process.stderr[-2000:]
+    figures = {}
+    for line in process.stdout.splitlines():
+        match = re.match(r"^(\w+)\s*=\s*([-+0-9.eE]+)", line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    names = [arc.figure(cell) for arc in benches.load_arcs(cell)]
+    assert set(names) <= set(figures), f"missing figures: {sorted(set(names) - set(figures))}"
+    return {name: figures[name] for name in names}
+
+
+def test_shared_stage_exceeds_the_allowance(tmp_path):
+    figures = run_loads(pair_logic("rosum_case_pair"), pair_netlist(tmp_path), tmp_path)
+    # Z waits for the inverter that also drives Y; Y sees only the gate of the Z inverter
+    assert min(figures[f"rosum_case_pair_z_a__{edge}"] for edge in ("rise", "fall")) > 5
+    assert max(figures[f"rosum_case_pair_y_a__{edge}"] for edge in ("rise", "fall")) <= 1
+
+
+def test_own_stages_stay_within_the_allowance(tmp_path):
+    figures = run_loads(pair_logic("rosum_case_own"), own_netlist(tmp_path), tmp_path)
+    assert max(figures.values()) <= 1

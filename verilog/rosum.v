@@ -32,6 +32,27 @@ module rosum_fa_1 (
 
 endmodule
 
+module rosum_ha_1 (
+    input  A,
+    input  B,
+    output SUM,
+    output COUT
+);
+
+    assign SUM = A ^ B;
+    assign COUT = A & B;
+
+    specify
+        if (B == 1'b0) (A => SUM) = (0.1896, 0.1966);
+        if (B == 1'b1) (A => SUM) = (0.2381, 0.2288);
+        if (B == 1'b1) (A => COUT) = (0.2033, 0.167);
+        if (A == 1'b0) (B => SUM) = (0.1819, 0.1923);
+        if (A == 1'b1) (B => SUM) = (0.2408, 0.2254);
+        if (A == 1'b1) (B => COUT) = (0.2, 0.1622);
+    endspecify
+
+endmodule
+
 module rosum_lcafa1_1 (
     input  A,
     input  B,

@@ -18,7 +18,9 @@ module allcells (
     input  [1:0] xnor2tg_d,
     output       xnor2tg_q,
     input  [2:0] maj3_d,
-    output       maj3_q
+    output       maj3_q,
+    input  [1:0] ha_d,
+    output [1:0] ha_q
 );
 
     // ---- rosum_xor2tg_1 ------------------------------------------------------
@@ -120,5 +122,19 @@ module allcells (
     rosum_maj3_1 u_maj3 (.A(maj3_in[0]), .B(maj3_in[1]), .C(maj3_in[2]), .X(maj3_x));
 
     sg13g2_dfrbp_1 u_maj3_x (.CLK(clk), .RESET_B(rst_n), .D(maj3_x), .Q(maj3_q), .Q_N());
+
+    // ---- rosum_ha_1 ----------------------------------------------------------
+
+    wire [1:0] ha_in;
+    wire       ha_sum;
+    wire       ha_cout;
+
+    sg13g2_dfrbp_1 u_ha_a (.CLK(clk), .RESET_B(rst_n), .D(ha_d[0]), .Q(ha_in[0]), .Q_N());
+    sg13g2_dfrbp_1 u_ha_b (.CLK(clk), .RESET_B(rst_n), .D(ha_d[1]), .Q(ha_in[1]), .Q_N());
+
+    rosum_ha_1 u_ha (.A(ha_in[0]), .B(ha_in[1]), .SUM(ha_sum), .COUT(ha_cout));
+
+    sg13g2_dfrbp_1 u_ha_sum  (.CLK(clk), .RESET_B(rst_n), .D(ha_sum), .Q(ha_q[0]), .Q_N());
+    sg13g2_dfrbp_1 u_ha_cout (.CLK(clk), .RESET_B(rst_n), .D(ha_cout), .Q(ha_q[1]), .Q_N());
 
 endmodule

@@ -17,6 +17,8 @@ set designs {
     maj3_kit    {A B C} {X}
     xnor2_rosum {A B}   {Y}
     xnor2_kit   {A B}   {Y}
+    ha_rosum    {A B}   {SUM COUT}
+    ha_kit      {A B}   {SUM COUT}
 }
 
 # each link takes the netlist, so it is read again for every design

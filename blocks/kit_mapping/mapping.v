@@ -52,3 +52,19 @@ module xnor2_rosum (A, B, Y);
 
     rosum_xnor2tg_1 u_y (.A(A), .B(B), .Y(Y));
 endmodule
+
+// SUM = A ^ B and COUT = A B on sg13g2_stdcell
+module ha_kit (A, B, SUM, COUT);
+    input  A, B;
+    output SUM, COUT;
+
+    sg13g2_xor2_1 u_sum (.A(A), .B(B), .X(SUM));
+    sg13g2_and2_1 u_co  (.A(A), .B(B), .X(COUT));
+endmodule
+
+module ha_rosum (A, B, SUM, COUT);
+    input  A, B;
+    output SUM, COUT;
+
+    rosum_ha_1 u_ha (.A(A), .B(B), .SUM(SUM), .COUT(COUT));
+endmodule

@@ -40,6 +40,18 @@ transistors was not drawn: in every gate order with a single output node, \
 its A and B gates stand on both sides of that node."""
 
 [[miss]]
+row    = "rosum_ha_1_area"
+cell   = "rosum_ha_1"
+sites  = 16
+area   = 29.0304
+limit  = 23.5872
+reason = """Drawn in 16 sites against the target of 13, the XNOR of \
+rosum_lcafa1_1 between the COUT and SUM inverters, 14 transistors. The \
+COUT inverter stands behind a diffusion break, because its supply column \
+differs from the NAND output beside it, and the COUT, A, B and SUM pin bars \
+each need a Metal2 track clear of the contacts beside them."""
+
+[[miss]]
 row    = "rosum_lcafa2_1_area"
 cell   = "rosum_lcafa2_1"
 sites  = 18

@@ -42,7 +42,7 @@ The tools that the project needs are listed below.
 
 ## 5. Cells
 
-The cells built so far are listed below. Width and transistor count are printed by `python3 -m rosum.layout`, and the area is the figure CELL.area_um2 of the lvs check of `signoff run signoff/rosum.toml`, both from the runs of 2026-12-20 that produced the committed LEF. The width targets are 9 sites for rosum_xor2tg_1 and rosum_xnor2tg_1, 10 for rosum_maj3_1, 14 for rosum_lcafa2_1 and 18 for rosum_fa_1, and all five are missed (signoff/pending).
+The cells built so far are listed below. Width and transistor count are printed by `python3 -m rosum.layout`, and the area is the figure CELL.area_um2 of the lvs check of `signoff run signoff/rosum.toml`, both from the runs of 2026-12-20 that produced the committed LEF. The width targets are 9 sites for rosum_xor2tg_1 and rosum_xnor2tg_1, 10 for rosum_maj3_1, 13 for rosum_ha_1, 14 for rosum_lcafa2_1 and 18 for rosum_fa_1, and all six are missed (signoff/pending).
 
 | Cell | Function | Width (sites) | Width (um) | Area (um2) | Transistors | Paper's transistors |
 |---|---|---|---|---|---|---|
@@ -53,6 +53,7 @@ The cells built so far are listed below. Width and transistor count are printed 
 | rosum_fa_1 | SUM = A ^ B ^ C, COUT = AB + BC + CA | 36 | 17.28 | 65.32 | 32 | none |
 | rosum_xnor2tg_1 | Y = !(A ^ B) | 11 | 5.28 | 19.96 | 10 | none |
 | rosum_maj3_1 | X = AB + BC + CA | 28 | 13.44 | 50.80 | 22 | none |
+| rosum_ha_1 | SUM = A ^ B, COUT = AB | 16 | 7.68 | 29.03 | 14 | none |
 
 The sign-off spec check reads the area of a cell at its GDS bounding box, which takes in the NWell past the cell edges (23.18 um2 for rosum_xor2tg_1), so the width rows can't pass there at any width. `python3 -m rosum.area` stands in. It reads SIZE from each LEF abstract and prints every width row as met or missed, and tests/test_area.py holds the misses to the list in tests/cases/area_misses.toml.
 
@@ -68,6 +69,7 @@ The figures below are read from the committed Liberty files and, for sg13g2_xor2
 | rosum_fa_1 | typ_1p20V_25C | 381.0 | 112.9 | 20.2 to 64.9 | 490 | A 3.9, B 4.1, C 2.4 |
 | rosum_xnor2tg_1 | typ_1p20V_25C | 205.9 | 222.1 | 9.3 to 22.5 | 227 | A 3.4, B 4.9 |
 | rosum_maj3_1 | typ_1p20V_25C | 335.9 | 112.7 | 17.4 to 35.2 | 285 | A 3.9, B 4.1, C 2.5 |
+| rosum_ha_1 | typ_1p20V_25C | 240.8 | 112.2 | 14.8 to 15.7 | 240 | A 4.0, B 4.1 |
 | rosum_xor2tg_1 | slow_1p08V_125C | 309.5 | 344.1 | 7.7 to 18.7 | 1549 | A 3.3, B 4.7 |
 | rosum_lcafa1_1 | slow_1p08V_125C | 451.2 | 350.9 | 15.2 to 28.4 | 2750 | A 3.8, B 4.0, C 2.6 |
 | sg13g2_xor2_1 | slow_1p08V_125C | 362.1 | 338.6 | 6.8 to 12.5 | 862 | A 5.3, B 4.8 |
@@ -76,8 +78,9 @@ The figures below are read from the committed Liberty files and, for sg13g2_xor2
 | rosum_fa_1 | slow_1p08V_125C | 590.6 | 176.3 | 16.5 to 52.7 | 2913 | A 3.8, B 4.0, C 2.3 |
 | rosum_xnor2tg_1 | slow_1p08V_125C | 311.7 | 342.7 | 7.7 to 18.5 | 1549 | A 3.3, B 4.7 |
 | rosum_maj3_1 | slow_1p08V_125C | 530.5 | 175.9 | 14.3 to 28.6 | 1690 | A 3.8, B 4.0, C 2.4 |
+| rosum_ha_1 | slow_1p08V_125C | 364.3 | 174.9 | 12.2 to 12.9 | 1365 | A 3.8, B 4.0 |
 
-The rosum_lcafa1_1, rosum_lcafa2_1, rosum_lcafa4_1, rosum_fa_1, rosum_xnor2tg_1 and rosum_maj3_1 figures were read from the Liberty files characterised on 2026-12-20, which the committed ones equal. Its worst delay is that of B to SUM with A and C low, where the XNOR's series PMOS pair pulls X up through the transmission gate.
+The rosum_lcafa1_1, rosum_lcafa2_1, rosum_lcafa4_1, rosum_fa_1, rosum_xnor2tg_1, rosum_maj3_1 and rosum_ha_1 figures were read from the Liberty files characterised on 2026-12-20, which the committed ones equal. Its worst delay is that of B to SUM with A and C low, where the XNOR's series PMOS pair pulls X up through the transmission gate.
 
 rosum_xor2tg_1 passes A through two inverters (An, Ab) and B through one (Bn). One transmission gate passes An while B is high and the other passes Ab while B is low, so every input pin reaches gates only and X is driven through one transmission gate from a static inverter. The transmission gates and the A and An inverters have the widths of sg13g2_inv_1 (NMOS 0.74 um, PMOS 1.12 um). The B inverter drives only the four gates of the pair and is 0.55 um and 0.84 um.
 
@@ -95,7 +98,7 @@ rosum_fa_1 is the exact adder, two selections steered by the XOR of A and B as t
 
 The XNOR stands at the left end of rosum_fa_1 and the SUM inverter at the right end, so that no wire crosses either. Every stage between them is small enough for poly to pass above its PMOS and below its NMOS, which is why the COUT inverter is drawn as two fingers. XN leaves the XNOR along the top poly lane and M along the bottom one, both over the COUT inverter, and XN then runs as one zigzag of poly through both pairs and the gates of both X inverters. Each X inverter reaches the far gate of its pair along the bottom poly lane, Cn runs along the top poly lane from the Cb inverter to the COUT pair, and COUTN and SUMN leave their pairs along the bottom Metal1 lane. The cell is 36 sites wide against the target of 18. The four gaps where wires change lanes are 2.5 um wider than plain diffusion breaks, about 5 sites, the C and COUT pin bars beside supply straps take about 1 site more, and the cell has six diffusion breaks in all.
 
-The kit mappings that set the targets are set beside rosum_fa_1, rosum_xnor2tg_1 and rosum_maj3_1 in the table below: sg13g2_a21o_1, sg13g2_and2_1 and two sg13g2_xor2_1 for the full adder, sg13g2_xnor2_1 for XNOR2, and two sg13g2_nand2_1 with sg13g2_o21ai_1 for MAJ3. blocks/kit_mapping holds each cell and its mapping as netlists, and `sta -no_init -exit blocks/kit_mapping/delay.tcl` reads them at the datasheet point of the typical corner, the rosum cells from the committed Liberty and the mappings from the kit's. The delays are those of that run on 2026-12-20, the worst over every input edge to every output. A mapping's energy is the sum of its cells' ranges read from the kit's Liberty as in the table above, so each event is booked with every cell switching. The two Liberty files come from different characterisers, and ours reads kit cells 2 to 13 % faster than the kit's Liberty (Section 6), so the comparison by one characteriser is left to the datasheet that signoff/pending lists.
+The kit mappings that set the targets are set beside rosum_fa_1, rosum_xnor2tg_1, rosum_maj3_1 and rosum_ha_1 in the table below: sg13g2_a21o_1, sg13g2_and2_1 and two sg13g2_xor2_1 for the full adder, sg13g2_xnor2_1 for XNOR2, two sg13g2_nand2_1 with sg13g2_o21ai_1 for MAJ3, and sg13g2_xor2_1 with sg13g2_and2_1 for the half adder. blocks/kit_mapping holds each cell and its mapping as netlists, and `sta -no_init -exit blocks/kit_mapping/delay.tcl` reads them at the datasheet point of the typical corner, the rosum cells from the committed Liberty and the mappings from the kit's. The delays are those of that run on 2026-12-20, the worst over every input edge to every output. A mapping's energy is the sum of its cells' ranges read from the kit's Liberty as in the table above, so each event is booked with every cell switching. The two Liberty files come from different characterisers, and ours reads kit cells 2 to 13 % faster than the kit's Liberty (Section 6), so the comparison by one characteriser is left to the datasheet that signoff/pending lists.
 
 | Design | Width (sites) | Area (um2) | Transistors | Worst delay (ps) | Energy (fJ) |
 |---|---|---|---|---|---|
@@ -105,12 +108,16 @@ The kit mappings that set the targets are set beside rosum_fa_1, rosum_xnor2tg_1
 | sg13g2_xnor2_1 | 8 | 14.52 | 10 | 218.6, A to Y | 7.6 to 15.2 |
 | rosum_maj3_1 | 28 | 50.80 | 22 | 335.9, A to X | 17.4 to 35.2 |
 | two sg13g2_nand2_1, sg13g2_o21ai_1 | 13 | 23.59 | 12 | 270.8, A to X | 13.4 to 21.9 |
+| rosum_ha_1 | 16 | 29.03 | 14 | 240.8, B to SUM | 14.8 to 15.7 |
+| sg13g2_xor2_1, sg13g2_and2_1 | 13 | 23.59 | 16 | 241.8, A to SUM | 20.5 to 29.6 |
 
 rosum_fa_1 meets the plan's delay target, the mapping's worst delay, by 24.3 ps in this run, and misses its width target by 18 sites and the mapping's width by 8.
 
 rosum_xnor2tg_1 is rosum_xor2tg_1 with the data of its transmission gates exchanged: TG1 passes Ab while B is high and TG2 passes An while B is low, so Y = B ? A : !A. The B inverter, the gates and their steering are those of rosum_xor2tg_1, and the gates and the A and Ab inverters have the widths of sg13g2_inv_1. The inverter beside the gates now drives Ab, the data of the far gate, so it stands behind a diffusion break. Ab rises from its own strap to the top lane and runs over the gates to TG1, and An reaches TG2 in poly from the gate of the Ab inverter, under the Ab strap. The cell is 11 sites wide against the target of 9, one more than rosum_xor2tg_1 and three more than sg13g2_xnor2_1.
 
 rosum_maj3_1 computes X = AB + BC + CA as the COUT half of rosum_fa_1. The XNOR gives XN and M, an inverter gives P = A ^ B, and a pair of transmission gates steered by P and XN forms Y = P ? Cn : M, which X inverts with the widths of sg13g2_inv_1 in two fingers. Its layout is the left part of rosum_fa_1 up to the first X inverter, with a C inverter at the right edge that sends Cn along the top poly lane to the pair from a contact in the gap beside it. The plan offered a static mirror majority with an output inverter (12 transistors, the 10-site target) or a transmission-gate form, to be chosen by area and delay. The mirror was not drawn. In every gate order with a single output node, its A and B gates stand on both sides of that node (a scratch enumeration in the session that drew the cell, not kept), so both must cross the output strap on the two poly lanes. The channel left under those lanes holds one Metal1 track, and the internal nodes of the NMOS and PMOS networks each appear twice and need a link of their own. The transmission-gate form reuses geometry that had passed sign-off in rosum_fa_1, so it is the one drawn, at 28 sites and 22 transistors. It is 15 sites wider than its kit mapping and 65.1 ps slower in the run above, and signoff/pending keeps the width miss.
+
+rosum_ha_1 is the XNOR of rosum_lcafa1_1 between two inverters with the widths of sg13g2_inv_1: SUM inverts XN at the right edge, and COUT inverts M, the NAND output inside the XNOR, at the left edge. Each output has a stage of its own, so no load on one output reaches the other (rule 6), and the cell uses no transmission gate. It has 14 transistors, is 16 sites wide against the target of 13, the width of its kit mapping, and is as fast as the mapping in the run above. The COUT inverter stands behind a diffusion break, and the COUT, A, B and SUM pin bars each need a Metal2 track clear of the contacts beside them.
 
 doc/lcafa1_lcafa4.rst, generated by `python3 -m rosum.compare`, sets rosum_lcafa1_1 and rosum_lcafa4_1 beside each other and beside the kit mapping of the same function (two sg13g2_xnor2_1), at both corners. Its cell figures come from the committed Liberty files and its mapping figures from OpenSTA on the kit's Liberty, and tests/test_compare.py holds the OpenSTA delay of one stage to the kit's table entry. In the report of 2026-12-20, rosum_lcafa1_1 is the faster from every input to SUM (290.6 ps against 387.2 ps from the slower of A and B at the typical corner), and rosum_lcafa4_1 is 4 sites narrower, takes less switching energy and leaks less. The kit mapping is faster from C to SUM than either (216.2 ps), at 16 sites, because it needs no stage for COUT and no inverter for the complement of the selection.
 
@@ -165,6 +172,8 @@ Every delay is 2 to 13 % below the kit's. The kit's input waveform and extractio
 
 The swing bench benches/swing.sp is generated by `python3 -m rosum.benches` from cells/library.toml. It drives every cell through all input vectors in Gray order, 2 ns apart with 96.6 ps edges, with 23.4 fF on every output, and samples each output 2 ns after each edge. For each output it prints the highest low level and the lowest high level as shares of VDD, and the specification rows in signoff/rosum.toml hold them at most 0.05 and at least 0.95 at both corners. In the `signoff run --only spec` of 2026-12-19, X of rosum_xor2tg_1 stayed within 2.7e-6 VDD of ground and 1e-5 VDD of the supply at the slow corner, the worse of the two.
 
+The load benches benches/loads_CELL.sp are generated by the same command, one for each cell with two outputs, with their specification rows in signoff/loads.toml, which signoff/rosum.toml includes. For every input edge that switches one output, in every state of the other inputs, the bench drives the cell at the datasheet slew with that output at 23.4 fF, once with the other output at 1 fF and once at 300 fF, in two instances fed by the same sources. It prints the change of the delay divided by its allowance, the larger of 2 ps and 5 % of the delay at 1 fF, and each row holds that figure at most 1 at both corners. Each edge comes 4 ns after the other inputs take their state and 4 ns before the next state, and the largest time step is 20 ps, which moved no figure of rosum_ha_1 by more than 0.01 against 5 ps in a run on 2026-12-20. tests/test_benches.py runs the bench in ngspice on two stand-ins built from sg13g2_inv_1: with one inverter driving Y and also the inverter of Z, Z's figures were 132 and 172 for its rising and falling edges, and with each output from a stage of its own every figure was below 0.001. In the sign-off run of 2026-12-20 the largest figure was 0.15 for rosum_fa_1, 0.56 for rosum_ha_1 and 0.48 for rosum_lcafa1_1. rosum_lcafa2_1 and rosum_lcafa4_1 miss on C falling to COUT, by up to 1.14 times the allowance, because the C inverter that drives their COUT inverter also steers the transmission gates that drive SUM. These three arcs are listed in signoff/pending.
+
 ## 7. Routed block
 
 blocks/allcells instantiates every cell of cells/library.toml between sg13g2_dfrbp_1 registers, with a clock port and an active-low reset. `make` first runs `python3 -m rosum.blocks --check blocks/allcells/allcells.v`, which stops the build with a message that names any library cell without an instance. It then runs the OpenROAD flow scripts from $FLOW_HOME with the platform ihp-sg13g2 in build/blocks/allcells, from scratch on every build, because the flow does not notice a changed cell view. Sign-off's routed check runs the kit's DRC and LVS on the block's 6_final.gds and checks that it uses every row cell as now drawn.
@@ -218,11 +227,11 @@ The folders of the repository are listed below.
 | cells/ | library.toml, the layout description and the schematic of each cell |
 | rosum/ | the Python package (generator, LEF writer, characteriser, view writers, bench writer, error enumerator and area check) |
 | blocks/ | the allcells block (RTL, constraints, flow settings and routing tracks), and rosum cells with their kit mappings for OpenSTA |
-| benches/ | the generated swing bench |
+| benches/ | the generated swing bench and load benches |
 | lef/ | committed LEF views, copies of the built ones |
 | lib/ | committed Liberty files, copies of the built ones |
 | verilog/ | the committed Verilog model with specify delays, a copy of the built one |
-| signoff/ | sign-off configuration, the locked limits and pending |
+| signoff/ | sign-off configuration, the locked limits, the generated load rows and pending |
 | tests/ | pytest tests, cases/ (inputs written here), fixtures/ (files from elsewhere), faults/ |
 | doc/ | design review and the generated paper comparison |
 | .ci/ | the CI script |
