@@ -4,7 +4,9 @@
 * Written from the circuit, never extracted from the layout.
 * SUM = C ? XN : X with XN = XNOR(A, B) and X = !XN, so SUM = A^B^C, and
 * COUT = C. Transmission gates steered by C and Cn pass XN while C is high and
-* X while C is low. COUT comes from an inverter on the internal Cn.
+* X while C is low. COUT is C through two inverters of its own, Cn2 and the
+* COUT inverter, so that the SUM load does not reach it through the gates'
+* Cn (DR-8).
 
 .SUBCKT rosum_lcafa4_1 A B C SUM COUT VDD VSS
 *.PININFO A:I B:I C:I SUM:O COUT:O VDD:B VSS:B
@@ -35,9 +37,11 @@ MP6 SUM Cn XN VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 MN7 SUM Cn X  VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MP7 SUM C  X  VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 
-* C inverter for the gates, COUT inverter
+* C inverter for the gates; Cn2 inverter and COUT inverter for COUT
 MN8 Cn   C  VSS VSS sg13_lv_nmos w=0.55u l=0.13u ng=1 m=1
 MP8 Cn   C  VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 m=1
-MN9 COUT Cn VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
-MP9 COUT Cn VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+MN10 Cn2  C   VSS VSS sg13_lv_nmos w=0.55u l=0.13u ng=1 m=1
+MP10 Cn2  C   VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 m=1
+MN9 COUT Cn2 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MP9 COUT Cn2 VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 .ENDS

@@ -8,7 +8,7 @@ MACRO rosum_lcafa2_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN rosum_lcafa2_1 0 0 ;
-  SIZE 8.640 BY 3.780 ;
+  SIZE 9.600 BY 3.780 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN A
@@ -35,7 +35,7 @@ MACRO rosum_lcafa2_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.4069 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.5876 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 7.095 0.695 7.305 1.490 ;
@@ -57,9 +57,9 @@ MACRO rosum_lcafa2_1
     ANTENNADIFFAREA 0.6324 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 8.045 0.785 8.275 2.995 ;
-        RECT 8.055 0.770 8.215 0.785 ;
-        RECT 8.055 2.995 8.215 3.090 ;
+        RECT 9.005 0.785 9.235 2.995 ;
+        RECT 9.075 0.770 9.235 0.785 ;
+        RECT 9.075 2.995 9.235 3.090 ;
     END
   END COUT
   PIN VDD
@@ -68,12 +68,13 @@ MACRO rosum_lcafa2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 3.560 8.640 4.000 ;
+        RECT 0.000 3.560 9.600 4.000 ;
         RECT 0.180 2.110 0.340 3.560 ;
         RECT 1.310 2.180 1.470 3.560 ;
         RECT 2.685 2.180 2.845 3.560 ;
         RECT 4.415 2.180 4.575 3.560 ;
-        RECT 7.545 2.520 7.705 3.560 ;
+        RECT 7.545 2.580 7.705 3.560 ;
+        RECT 8.565 2.150 8.725 3.560 ;
     END
   END VDD
   PIN VSS
@@ -82,11 +83,12 @@ MACRO rosum_lcafa2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 8.640 0.220 ;
+        RECT 0.000 -0.220 9.600 0.220 ;
         RECT 0.180 0.220 0.340 0.885 ;
         RECT 2.685 0.220 2.845 0.885 ;
         RECT 3.905 0.220 4.065 0.885 ;
-        RECT 7.545 0.220 7.705 0.995 ;
+        RECT 7.545 0.220 7.705 0.885 ;
+        RECT 8.565 0.220 8.725 1.370 ;
     END
   END VSS
   OBS
@@ -111,12 +113,13 @@ MACRO rosum_lcafa2_1
       RECT 6.245 1.160 6.405 3.220 ;
       RECT 6.245 3.220 6.595 3.380 ;
       RECT 6.645 2.020 6.915 2.180 ;
-      RECT 6.755 0.600 6.915 1.700 ;
-      RECT 6.755 1.700 7.860 1.860 ;
-      RECT 6.755 1.860 6.915 2.020 ;
+      RECT 6.755 0.600 6.915 2.020 ;
       RECT 6.755 2.180 6.915 3.010 ;
-      RECT 7.700 1.650 7.860 1.700 ;
-      RECT 7.700 1.860 7.860 1.910 ;
+      RECT 8.055 0.625 8.215 1.700 ;
+      RECT 8.055 1.700 8.800 1.860 ;
+      RECT 8.055 1.860 8.215 3.180 ;
+      RECT 8.640 1.650 8.800 1.700 ;
+      RECT 8.640 1.860 8.800 1.910 ;
   END
 END rosum_lcafa2_1
 

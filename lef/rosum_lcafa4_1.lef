@@ -8,7 +8,7 @@ MACRO rosum_lcafa4_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN rosum_lcafa4_1 0 0 ;
-  SIZE 9.600 BY 3.780 ;
+  SIZE 10.560 BY 3.780 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN A
@@ -18,7 +18,7 @@ MACRO rosum_lcafa4_1
       ANTENNAGATEAREA 0.3614 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 7.575 1.535 7.785 2.245 ;
+        RECT 8.535 1.535 8.745 2.245 ;
     END
   END A
   PIN B
@@ -28,17 +28,17 @@ MACRO rosum_lcafa4_1
       ANTENNAGATEAREA 0.3614 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 8.535 1.535 8.745 2.245 ;
+        RECT 9.495 1.535 9.705 2.245 ;
     END
   END B
   PIN C
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.4225 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.6032 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.335 0.695 1.545 1.490 ;
+        RECT 2.295 0.695 2.505 1.490 ;
     END
   END C
   PIN SUM
@@ -47,11 +47,11 @@ MACRO rosum_lcafa4_1
     ANTENNADIFFAREA 0.9858 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.765 0.785 2.995 0.820 ;
-        RECT 2.765 0.820 3.000 1.420 ;
-        RECT 2.765 1.420 2.995 2.130 ;
-        RECT 2.765 2.130 3.050 2.970 ;
-        RECT 2.765 2.970 2.995 2.995 ;
+        RECT 3.725 0.785 3.955 0.820 ;
+        RECT 3.725 0.820 3.960 1.420 ;
+        RECT 3.725 1.420 3.955 2.130 ;
+        RECT 3.725 2.130 4.010 2.970 ;
+        RECT 3.725 2.970 3.955 2.995 ;
     END
   END SUM
   PIN COUT
@@ -73,12 +73,13 @@ MACRO rosum_lcafa4_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 3.560 9.600 4.000 ;
-        RECT 0.850 2.520 1.010 3.560 ;
-        RECT 4.135 2.150 4.295 3.560 ;
-        RECT 5.290 2.180 5.450 3.560 ;
-        RECT 7.020 2.180 7.180 3.560 ;
-        RECT 8.955 2.180 9.115 3.560 ;
+        RECT 0.000 3.560 10.560 4.000 ;
+        RECT 0.850 2.150 1.010 3.560 ;
+        RECT 1.870 2.580 2.030 3.560 ;
+        RECT 5.095 2.150 5.255 3.560 ;
+        RECT 6.250 2.180 6.410 3.560 ;
+        RECT 7.980 2.180 8.140 3.560 ;
+        RECT 9.915 2.180 10.075 3.560 ;
     END
   END VDD
   PIN VSS
@@ -87,47 +88,49 @@ MACRO rosum_lcafa4_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 9.600 0.220 ;
-        RECT 0.850 0.220 1.010 0.995 ;
-        RECT 4.135 0.220 4.295 1.370 ;
-        RECT 5.800 0.220 5.960 0.885 ;
-        RECT 7.020 0.220 7.180 0.885 ;
+        RECT 0.000 -0.220 10.560 0.220 ;
+        RECT 0.850 0.220 1.010 1.370 ;
+        RECT 1.870 0.220 2.030 0.885 ;
+        RECT 5.095 0.220 5.255 1.370 ;
+        RECT 6.760 0.220 6.920 0.885 ;
+        RECT 7.980 0.220 8.140 0.885 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
       RECT 0.775 1.650 0.935 1.700 ;
-      RECT 0.775 1.700 1.885 1.860 ;
+      RECT 0.775 1.700 1.520 1.860 ;
       RECT 0.775 1.860 0.935 1.910 ;
-      RECT 1.725 0.440 3.360 0.560 ;
-      RECT 1.725 0.560 3.310 0.600 ;
-      RECT 1.725 0.600 1.885 1.700 ;
-      RECT 1.725 1.860 1.885 2.020 ;
-      RECT 1.725 2.020 1.995 2.180 ;
-      RECT 1.725 2.180 1.885 3.010 ;
-      RECT 2.185 2.130 2.445 2.290 ;
-      RECT 2.235 1.040 2.395 2.130 ;
-      RECT 2.235 2.290 2.395 3.180 ;
-      RECT 2.235 3.180 3.955 3.340 ;
-      RECT 3.100 0.400 3.360 0.440 ;
-      RECT 3.355 2.130 3.615 2.290 ;
-      RECT 3.405 1.040 3.565 2.130 ;
-      RECT 3.405 2.290 3.565 2.630 ;
-      RECT 3.745 1.600 4.805 1.745 ;
-      RECT 3.745 1.745 5.960 1.760 ;
-      RECT 3.795 1.760 3.955 3.180 ;
-      RECT 4.645 0.625 4.805 1.600 ;
-      RECT 4.645 1.760 5.960 1.905 ;
-      RECT 4.645 1.905 4.805 2.880 ;
-      RECT 4.985 1.405 6.925 1.565 ;
-      RECT 5.290 0.625 5.450 1.065 ;
-      RECT 5.290 1.065 6.470 1.225 ;
-      RECT 5.800 1.905 5.960 2.880 ;
-      RECT 6.310 0.625 6.470 1.065 ;
-      RECT 6.765 1.065 9.115 1.225 ;
-      RECT 6.765 1.225 6.925 1.405 ;
-      RECT 7.975 1.225 8.135 2.880 ;
-      RECT 8.955 0.625 9.115 1.065 ;
+      RECT 1.360 0.625 1.520 1.700 ;
+      RECT 1.360 1.860 1.520 3.180 ;
+      RECT 2.685 0.440 4.320 0.560 ;
+      RECT 2.685 0.560 4.270 0.600 ;
+      RECT 2.685 0.600 2.845 2.020 ;
+      RECT 2.685 2.020 2.955 2.180 ;
+      RECT 2.685 2.180 2.845 3.010 ;
+      RECT 3.145 2.130 3.405 2.290 ;
+      RECT 3.195 1.040 3.355 2.130 ;
+      RECT 3.195 2.290 3.355 3.180 ;
+      RECT 3.195 3.180 4.915 3.340 ;
+      RECT 4.060 0.400 4.320 0.440 ;
+      RECT 4.315 2.130 4.575 2.290 ;
+      RECT 4.365 1.040 4.525 2.130 ;
+      RECT 4.365 2.290 4.525 2.630 ;
+      RECT 4.705 1.600 5.765 1.745 ;
+      RECT 4.705 1.745 6.920 1.760 ;
+      RECT 4.755 1.760 4.915 3.180 ;
+      RECT 5.605 0.625 5.765 1.600 ;
+      RECT 5.605 1.760 6.920 1.905 ;
+      RECT 5.605 1.905 5.765 2.880 ;
+      RECT 5.945 1.405 7.885 1.565 ;
+      RECT 6.250 0.625 6.410 1.065 ;
+      RECT 6.250 1.065 7.430 1.225 ;
+      RECT 6.760 1.905 6.920 2.880 ;
+      RECT 7.270 0.625 7.430 1.065 ;
+      RECT 7.725 1.065 10.075 1.225 ;
+      RECT 7.725 1.225 7.885 1.405 ;
+      RECT 8.935 1.225 9.095 2.880 ;
+      RECT 9.915 0.625 10.075 1.065 ;
   END
 END rosum_lcafa4_1
 

@@ -94,8 +94,8 @@ def test_missing_lef(tmp_path):
 def test_garbled_size(tmp_path):
     path = tmp_path / "rosum_lcafa4_1.lef"
     text = (ROOT / "lef" / path.name).read_text()
-    assert "SIZE 9.600 BY" in text
-    path.write_text(text.replace("SIZE 9.600 BY", "SIZE 9.6OO BY"))
+    assert "SIZE 10.560 BY" in text
+    path.write_text(text.replace("SIZE 10.560 BY", "SIZE 10.56O BY"))
     with pytest.raises(CompareError, match=f"^{re.escape(str(path))}: MACRO rosum_lcafa4_1 has a garbled SIZE"):
         compare.lef_sites(path, "rosum_lcafa4_1")
 

@@ -54,14 +54,16 @@ each need a Metal2 track clear of the contacts beside them."""
 [[miss]]
 row    = "rosum_lcafa2_1_area"
 cell   = "rosum_lcafa2_1"
-sites  = 18
-area   = 32.6592
+sites  = 20
+area   = 36.288
 limit  = 25.4016
-reason = """Drawn in 18 sites against the target of 14, with 24 columns in \
-four strips and three diffusion breaks. The B inverter, the XNOR and the C \
-inverter each end in a supply or an output strap, and the pin bars of A and \
-C and the step of C between the transmission gates take extra space on \
-Metal2 tracks. No narrower arrangement has been tried yet."""
+reason = """Drawn in 20 sites against the target of 14, with 27 columns in \
+five strips and four diffusion breaks. The B inverter, the XNOR, the C \
+inverters and the COUT inverter each end in a supply or an output strap, the \
+Cn2 inverter that gives COUT a stage of its own (DR-8) takes 2 sites, and \
+the pin bars of A and C and the step of C between the transmission gates \
+take extra space on Metal2 tracks. No narrower arrangement has been tried \
+yet."""
 
 [[miss]]
 row    = "rosum_fa_1_area"

@@ -48,8 +48,8 @@ The cells built so far are listed below. Width and transistor count are printed 
 |---|---|---|---|---|---|---|
 | rosum_xor2tg_1 | X = A ^ B | 10 | 4.80 | 18.14 | 10 | none |
 | rosum_lcafa1_1 | SUM = A ^ B ^ C, COUT = C | 24 | 11.52 | 43.55 | 24 | 8 |
-| rosum_lcafa2_1 | SUM = (A ^ B) !C + !B C, COUT = C | 18 | 8.64 | 32.66 | 20 | 9 |
-| rosum_lcafa4_1 | SUM = (A ^ B) !C + !(A ^ B) C, COUT = C | 20 | 9.60 | 36.29 | 20 | 12 |
+| rosum_lcafa2_1 | SUM = (A ^ B) !C + !B C, COUT = C | 20 | 9.60 | 36.29 | 22 | 9 |
+| rosum_lcafa4_1 | SUM = (A ^ B) !C + !(A ^ B) C, COUT = C | 22 | 10.56 | 39.92 | 22 | 12 |
 | rosum_fa_1 | SUM = A ^ B ^ C, COUT = AB + BC + CA | 36 | 17.28 | 65.32 | 32 | none |
 | rosum_xnor2tg_1 | Y = !(A ^ B) | 11 | 5.28 | 19.96 | 10 | none |
 | rosum_maj3_1 | X = AB + BC + CA | 28 | 13.44 | 50.80 | 22 | none |
@@ -64,8 +64,8 @@ The figures below are read from the committed Liberty files and, for sg13g2_xor2
 | rosum_xor2tg_1 | typ_1p20V_25C | 204.8 | 222.7 | 9.3 to 22.7 | 227 | A 3.4, B 4.9 |
 | rosum_lcafa1_1 | typ_1p20V_25C | 290.6 | 225.6 | 18.5 to 34.9 | 460 | A 3.9, B 4.1, C 2.7 |
 | sg13g2_xor2_1 | typ_1p20V_25C | 241.8 | 219.6 | 8.2 to 15.6 | 185 | A 5.7, B 5.1 |
-| rosum_lcafa2_1 | typ_1p20V_25C | 376.9 | 410.6 | 8.1 to 29.9 | 298 | A 4.0, B 2.3, C 4.9 |
-| rosum_lcafa4_1 | typ_1p20V_25C | 387.2 | 460.3 | 8.4 to 32.8 | 353 | A 4.1, B 4.0, C 5.0 |
+| rosum_lcafa2_1 | typ_1p20V_25C | 376.9 | 410.6 | 9.3 to 29.9 | 333 | A 4.0, B 2.3, C 7.1 |
+| rosum_lcafa4_1 | typ_1p20V_25C | 387.2 | 460.3 | 9.6 to 32.8 | 388 | A 4.1, B 4.0, C 7.2 |
 | rosum_fa_1 | typ_1p20V_25C | 381.0 | 112.9 | 20.2 to 64.9 | 490 | A 3.9, B 4.1, C 2.4 |
 | rosum_xnor2tg_1 | typ_1p20V_25C | 205.9 | 222.1 | 9.3 to 22.5 | 227 | A 3.4, B 4.9 |
 | rosum_maj3_1 | typ_1p20V_25C | 335.9 | 112.7 | 17.4 to 35.2 | 285 | A 3.9, B 4.1, C 2.5 |
@@ -73,8 +73,8 @@ The figures below are read from the committed Liberty files and, for sg13g2_xor2
 | rosum_xor2tg_1 | slow_1p08V_125C | 309.5 | 344.1 | 7.7 to 18.7 | 1549 | A 3.3, B 4.7 |
 | rosum_lcafa1_1 | slow_1p08V_125C | 451.2 | 350.9 | 15.2 to 28.4 | 2750 | A 3.8, B 4.0, C 2.6 |
 | sg13g2_xor2_1 | slow_1p08V_125C | 362.1 | 338.6 | 6.8 to 12.5 | 862 | A 5.3, B 4.8 |
-| rosum_lcafa2_1 | slow_1p08V_125C | 583.6 | 642.2 | 6.7 to 24.4 | 1829 | A 3.8, B 2.3, C 4.8 |
-| rosum_lcafa4_1 | slow_1p08V_125C | 602.4 | 717.7 | 6.9 to 26.9 | 2223 | A 3.9, B 3.9, C 4.8 |
+| rosum_lcafa2_1 | slow_1p08V_125C | 583.6 | 642.2 | 7.6 to 24.4 | 2050 | A 3.8, B 2.3, C 6.9 |
+| rosum_lcafa4_1 | slow_1p08V_125C | 602.4 | 717.7 | 7.9 to 26.9 | 2443 | A 3.9, B 3.9, C 7.0 |
 | rosum_fa_1 | slow_1p08V_125C | 590.6 | 176.3 | 16.5 to 52.7 | 2913 | A 3.8, B 4.0, C 2.3 |
 | rosum_xnor2tg_1 | slow_1p08V_125C | 311.7 | 342.7 | 7.7 to 18.5 | 1549 | A 3.3, B 4.7 |
 | rosum_maj3_1 | slow_1p08V_125C | 530.5 | 175.9 | 14.3 to 28.6 | 1690 | A 3.8, B 4.0, C 2.4 |
@@ -86,11 +86,11 @@ rosum_xor2tg_1 passes A through two inverters (An, Ab) and B through one (Bn). O
 
 The B inverter stands in a strip of its own with its supply at the left edge. The other eight transistors share one strip in the order An, TG1, X, TG2, Ab, An inverter, supply, A inverter, An. No supply strap lies between Bn and the transmission gates, so Bn reaches the PMOS gate of TG1 in poly over the channel and the NMOS gate of TG2 along the bottom lane, while B runs in poly from its own gate to the other two. An reaches TG1 along the top lane. The cell is 2 sites wider than sg13g2_xor2_1 (8 sites, 10 transistors) and 1 site wider than the first review asked, and its row in signoff/pending says what stands in the way.
 
-rosum_lcafa2_1 computes SUM = C ? !B : A ^ B. Its transmission gates are steered by C and Cn as in the paper: one passes Bn, the output of the B inverter, while C is high, and the other passes X while C is low. X = XNOR(A, Bn) = A ^ B comes from a NAND2 and an OAI21 on A and Bn, so pin B drives only the B inverter and every input pin reaches gates only. COUT is driven by an inverter on the internal Cn, which also steers the gates. The paper's cell has 9 transistors because it passes input pins into transmission-gate data nodes and drives its outputs through pass transistors. Under the circuit rules each data node has a static stage and COUT has its own inverter: the B inverter (2), the XNOR (10), the two transmission gates (4), the C inverter (2) and the COUT inverter (2) make the 20. The transmission gates are 0.74 um NMOS and 1.00 um PMOS, the COUT inverter has the widths of sg13g2_inv_1, and every other device is 0.55 um and 0.84 um, except the 0.70 um PMOS of the B inverter.
+rosum_lcafa2_1 computes SUM = C ? !B : A ^ B. Its transmission gates are steered by C and Cn as in the paper: one passes Bn, the output of the B inverter, while C is high, and the other passes X while C is low. X = XNOR(A, Bn) = A ^ B comes from a NAND2 and an OAI21 on A and Bn, so pin B drives only the B inverter and every input pin reaches gates only. COUT is C through two inverters of its own, Cn2 and the COUT inverter, so that the Cn that steers the gates drives nothing else. The paper's cell has 9 transistors because it passes input pins into transmission-gate data nodes and drives its outputs through pass transistors. Under the circuit rules each data node has a static stage and COUT has its own inverter: the B inverter (2), the XNOR (10), the two transmission gates (4), the C inverter (2), the Cn2 inverter (2) and the COUT inverter (2) make the 22. The transmission gates are 0.74 um NMOS and 1.00 um PMOS, the COUT inverter has the widths of sg13g2_inv_1, and every other device is 0.55 um and 0.84 um, except the 0.70 um PMOS of the B inverter.
 
-The cell is laid out in four strips: the B inverter, the NAND with half of the OAI, the rest of the OAI with both transmission gates, and the C and COUT inverters. Bn runs in poly along the top of the cell, between the PMOS gate ends and the well tie, from a contact beside the B inverter to a contact beside the C-high gate, and the two Bn gates of the XNOR join it on the way. The XNOR keeps its NMOS against the rail, which leaves three Metal1 tracks in the channel for its internal nodes M and r, for X and for the A pin bar. The C inverter stands beside the transmission gates as the B inverter of rosum_xor2tg_1 does: C reaches both gates in poly with a step at SUM, and Cn reaches one gate in poly and the other along the bottom lane. Cn goes on through the channel to the COUT inverter at the right edge.
+The cell is laid out in five strips: the B inverter, the NAND with half of the OAI, the rest of the OAI with both transmission gates, the C and Cn2 inverters, and the COUT inverter. Bn runs in poly along the top of the cell, between the PMOS gate ends and the well tie, from a contact beside the B inverter to a contact beside the C-high gate, and the two Bn gates of the XNOR join it on the way. The XNOR keeps its NMOS against the rail, which leaves three Metal1 tracks in the channel for its internal nodes M and r, for X and for the A pin bar. The C inverter stands beside the transmission gates as the B inverter of rosum_xor2tg_1 does: C reaches both gates in poly with a step at SUM, and Cn reaches one gate in poly and the other along the bottom lane. The C and Cn2 inverters share their supply, with C joining their gates in poly along the lower lane, and Cn2 reaches the gate of the COUT inverter at the right edge over the supply behind a diffusion break.
 
-rosum_lcafa4_1 selects between the XOR of A and B and its complement by C, as the paper's LCAFA4 does, so SUM = A ^ B ^ C. An XNOR of A and B (a NAND2 and an OAI21, 10 transistors) gives XN, and an inverter gives X. The transmission gates pass XN while C is high and X while C is low, and the C and COUT inverters are those of rosum_lcafa2_1, which makes 20 transistors against the paper's 12. The paper's cell passes input pins through its gates, which the circuit rules forbid. The left part follows rosum_xor2tg_1, with the C inverter beside the gates and the X inverter beside the C-low gate. XN leaves its gate along the top lane, drops over the X inverter's gate and goes on through the channel to the XNOR, whose NMOS stand against the rail as in rosum_lcafa2_1. B joins the two B gates of the XNOR in poly along the top of the cell. The cell is 20 sites wide, because the A and B pin bars each need a Metal2 track clear of the M wire and the supply contacts beside them.
+rosum_lcafa4_1 selects between the XOR of A and B and its complement by C, as the paper's LCAFA4 does, so SUM = A ^ B ^ C. An XNOR of A and B (a NAND2 and an OAI21, 10 transistors) gives XN, and an inverter gives X. The transmission gates pass XN while C is high and X while C is low, and the C, Cn2 and COUT inverters are those of rosum_lcafa2_1, which makes 22 transistors against the paper's 12. The paper's cell passes input pins through its gates, which the circuit rules forbid. The left part follows rosum_xor2tg_1, with the C inverter beside the gates and the X inverter beside the C-low gate, and the Cn2 and COUT inverters stand at the left edge as those of rosum_lcafa2_1 stand at its right. XN leaves its gate along the top lane, drops over the X inverter's gate and goes on through the channel to the XNOR, whose NMOS stand against the rail as in rosum_lcafa2_1. B joins the two B gates of the XNOR in poly along the top of the cell. The cell is 22 sites wide. The Cn2 inverter and its diffusion break take 2 sites, and the A and B pin bars each need a Metal2 track clear of the M wire and the supply contacts beside them.
 
 rosum_lcafa1_1 has the function of rosum_lcafa4_1 with a circuit of its own, two cascaded XOR stages. The XNOR of rosum_lcafa4_1 gives XN = XNOR(A, B), and XN with its complement X steers a transmission-gate XOR of C laid out as rosum_xor2tg_1, which passes Cb = C while A equals B and Cn2 = !C otherwise. Cb and Cn2 come from two inverters after the C inverter, so no stage that drives SUM through a gate feeds the COUT inverter. The paper's LCAFA1 is an 8-transistor XOR3 that passes its inputs through pass transistors, and this one has 24: the XNOR (10), the X inverter (2), the two gates (4), the Cb and Cn2 inverters (4) and the C and COUT inverters (4). It is the widest LCAFA cell at 24 sites, because the pin bars of A and B and the SUM bar each need a Metal2 track clear of the wires beside them, but it is the fastest to SUM, since its data nodes come from inverters with the widths of sg13g2_inv_1.
 
@@ -119,7 +119,7 @@ rosum_maj3_1 computes X = AB + BC + CA as the COUT half of rosum_fa_1. The XNOR 
 
 rosum_ha_1 is the XNOR of rosum_lcafa1_1 between two inverters with the widths of sg13g2_inv_1: SUM inverts XN at the right edge, and COUT inverts M, the NAND output inside the XNOR, at the left edge. Each output has a stage of its own, so no load on one output reaches the other (rule 6), and the cell uses no transmission gate. It has 14 transistors, is 16 sites wide against the target of 13, the width of its kit mapping, and is as fast as the mapping in the run above. The COUT inverter stands behind a diffusion break, and the COUT, A, B and SUM pin bars each need a Metal2 track clear of the contacts beside them.
 
-doc/lcafa1_lcafa4.rst, generated by `python3 -m rosum.compare`, sets rosum_lcafa1_1 and rosum_lcafa4_1 beside each other and beside the kit mapping of the same function (two sg13g2_xnor2_1), at both corners. Its cell figures come from the committed Liberty files and its mapping figures from OpenSTA on the kit's Liberty, and tests/test_compare.py holds the OpenSTA delay of one stage to the kit's table entry. In the report of 2026-12-20, rosum_lcafa1_1 is the faster from every input to SUM (290.6 ps against 387.2 ps from the slower of A and B at the typical corner), and rosum_lcafa4_1 is 4 sites narrower, takes less switching energy and leaks less. The kit mapping is faster from C to SUM than either (216.2 ps), at 16 sites, because it needs no stage for COUT and no inverter for the complement of the selection.
+doc/lcafa1_lcafa4.rst, generated by `python3 -m rosum.compare`, sets rosum_lcafa1_1 and rosum_lcafa4_1 beside each other and beside the kit mapping of the same function (two sg13g2_xnor2_1), at both corners. Its cell figures come from the committed Liberty files and its mapping figures from OpenSTA on the kit's Liberty, and tests/test_compare.py holds the OpenSTA delay of one stage to the kit's table entry. In the report of 2026-12-20, rosum_lcafa1_1 is the faster from every input to SUM (290.6 ps against 387.2 ps from the slower of A and B at the typical corner), and rosum_lcafa4_1 is 2 sites narrower, takes less switching energy and leaks less. The kit mapping is faster from C to SUM than either (216.2 ps), at 16 sites, because it needs no stage for COUT and no inverter for the complement of the selection.
 
 ## 6. Characterisation
 
@@ -133,7 +133,7 @@ One ngspice process sweeps the 49 points of one group and one output edge. The i
 
 An input edge that switches no output still draws supply energy. For each such side state the input pin gets an internal_power group with that state as its `when`, tabled over the 7 input slews from one run of each edge with every output at 1 fF. Where one input edge switches two outputs, the stop waits for both to settle, the charge taken by every rising load is subtracted, and each output's group books half of what is left, so that the two add up to one event. Both are exercised in tests/test_char_run.py, on sg13g2_and2_1 and on a pair of kit inverters in series. rosum_xor2tg_1 has neither kind of edge. rosum_lcafa2_1 has both: A with C high switches nothing, and C rising with A and B low switches SUM and COUT at once.
 
-`python3 -m rosum.char.sequence CELL --lib LIBERTY --netlist SPICE` runs one ngspice transient that takes every single-input edge of the cell once in each direction, 2 ns apart, at the datasheet slew with 23.4 fF on every output. It compares the supply energy with the sum booked from the Liberty (internal_power of each arc that switches, input-pin internal_power for edges that switch nothing, C VDD^2 for each rising output and the leakage of each state over its time) and fails beyond 10 %. tests/test_sequence.py runs it on sg13g2_and2_1, on two kit inverters in series and on a kit inverter driving sg13g2_and2_1, each characterised at the datasheet point. The ratios of Liberty to ngspice were 0.9981, 0.9956 and 0.9977 in a run of `pytest -k real_run` on this machine on 2026-12-19. Because the loads carry about three quarters of the total, a whole-sequence figure catches twice-booked energy of a two-output edge (13.8 % high on the inverter pair, in one development run on a copy of its Liberty with the pair's internal_power doubled, under the earlier Gray-code walk) but not a missing input-pin group. That case is an error of its own, raised when an edge that switches nothing has no group. The run on rosum_lcafa2_1 that DR-9 and DR-10 ask for is in tests/test_sequence.py, on the committed typical Liberty and the netlist that `signoff extract` writes. Its 24 edges hold 4 that switch no output and 4 that switch both outputs, and the ratio of Liberty to ngspice was 1.0044 in a run on this machine on 2026-12-20 (636.3 fJ simulated over 48 ns).
+`python3 -m rosum.char.sequence CELL --lib LIBERTY --netlist SPICE` runs one ngspice transient that takes every single-input edge of the cell once in each direction, 2 ns apart, at the datasheet slew with 23.4 fF on every output. It compares the supply energy with the sum booked from the Liberty (internal_power of each arc that switches, input-pin internal_power for edges that switch nothing, C VDD^2 for each rising output and the leakage of each state over its time) and fails beyond 10 %. tests/test_sequence.py runs it on sg13g2_and2_1, on two kit inverters in series and on a kit inverter driving sg13g2_and2_1, each characterised at the datasheet point. The ratios of Liberty to ngspice were 0.9981, 0.9956 and 0.9977 in a run of `pytest -k real_run` on this machine on 2026-12-19. Because the loads carry about three quarters of the total, a whole-sequence figure catches twice-booked energy of a two-output edge (13.8 % high on the inverter pair, in one development run on a copy of its Liberty with the pair's internal_power doubled, under the earlier Gray-code walk) but not a missing input-pin group. That case is an error of its own, raised when an edge that switches nothing has no group. The run on rosum_lcafa2_1 that DR-9 and DR-10 ask for is in tests/test_sequence.py, on the committed typical Liberty and the netlist that `signoff extract` writes. Its 24 edges hold 4 that switch no output and 4 that switch both outputs, and the ratio of Liberty to ngspice was 1.0031 in a run on this machine on 2026-12-20 on the cell with its Cn2 inverter (645.6 fJ simulated over 48 ns; 1.0044 and 636.3 fJ on its first drawing).
 
 The run counts are listed below, as printed by `python3 -m rosum.char` in the CI run named in Section 3.
 
@@ -172,7 +172,7 @@ Every delay is 2 to 13 % below the kit's. The kit's input waveform and extractio
 
 The swing bench benches/swing.sp is generated by `python3 -m rosum.benches` from cells/library.toml. It drives every cell through all input vectors in Gray order, 2 ns apart with 96.6 ps edges, with 23.4 fF on every output, and samples each output 2 ns after each edge. For each output it prints the highest low level and the lowest high level as shares of VDD, and the specification rows in signoff/rosum.toml hold them at most 0.05 and at least 0.95 at both corners. In the `signoff run --only spec` of 2026-12-19, X of rosum_xor2tg_1 stayed within 2.7e-6 VDD of ground and 1e-5 VDD of the supply at the slow corner, the worse of the two.
 
-The load benches benches/loads_CELL.sp are generated by the same command, one for each cell with two outputs, with their specification rows in signoff/loads.toml, which signoff/rosum.toml includes. For every input edge that switches one output, in every state of the other inputs, the bench drives the cell at the datasheet slew with that output at 23.4 fF, once with the other output at 1 fF and once at 300 fF, in two instances fed by the same sources. It prints the change of the delay divided by its allowance, the larger of 2 ps and 5 % of the delay at 1 fF, and each row holds that figure at most 1 at both corners. Each edge comes 4 ns after the other inputs take their state and 4 ns before the next state, and the largest time step is 20 ps, which moved no figure of rosum_ha_1 by more than 0.01 against 5 ps in a run on 2026-12-20. tests/test_benches.py runs the bench in ngspice on two stand-ins built from sg13g2_inv_1: with one inverter driving Y and also the inverter of Z, Z's figures were 132 and 172 for its rising and falling edges, and with each output from a stage of its own every figure was below 0.001. In the sign-off run of 2026-12-20 the largest figure was 0.15 for rosum_fa_1, 0.56 for rosum_ha_1 and 0.48 for rosum_lcafa1_1. rosum_lcafa2_1 and rosum_lcafa4_1 miss on C falling to COUT, by up to 1.14 times the allowance, because the C inverter that drives their COUT inverter also steers the transmission gates that drive SUM. These three arcs are listed in signoff/pending.
+The load benches benches/loads_CELL.sp are generated by the same command, one for each cell with two outputs, with their specification rows in signoff/loads.toml, which signoff/rosum.toml includes. For every input edge that switches one output, in every state of the other inputs, the bench drives the cell at the datasheet slew with that output at 23.4 fF, once with the other output at 1 fF and once at 300 fF, in two instances fed by the same sources. It prints the change of the delay divided by its allowance, the larger of 2 ps and 5 % of the delay at 1 fF, and each row holds that figure at most 1 at both corners. Each edge comes 4 ns after the other inputs take their state and 4 ns before the next state, and the largest time step is 20 ps, which moved no figure of rosum_ha_1 by more than 0.01 against 5 ps in a run on 2026-12-20. tests/test_benches.py runs the bench in ngspice on two stand-ins built from sg13g2_inv_1: with one inverter driving Y and also the inverter of Z, Z's figures were 132 and 172 for its rising and falling edges, and with each output from a stage of its own every figure was below 0.001. In the local sign-off run of 2026-12-20 on the cells as now drawn, the largest figure was 0.15 for rosum_fa_1, 0.56 for rosum_ha_1, 0.48 for rosum_lcafa1_1, 0.0064 for rosum_lcafa2_1 and 0.0067 for rosum_lcafa4_1, so every row passed. The first drawings of rosum_lcafa2_1 and rosum_lcafa4_1 missed on C falling to COUT, by up to 1.14 times the allowance in the CI run of 7f12cc4, because the C inverter that drove their COUT inverter also steered the transmission gates that drive SUM: with 300 fF on SUM, the gate capacitance of that pair stays large while SUM moves slowly. Each cell now has a Cn2 inverter of its own for COUT, which took the delay from C to COUT, over its states and both edges, from 148 to 163 ps to 132 to 140 ps at the datasheet point of the typical corner (the specify blocks of verilog/rosum.v before and after) and the input capacitance of C from 4.9 to 7.1 fF on rosum_lcafa2_1 and from 5.0 to 7.2 fF on rosum_lcafa4_1.
 
 ## 7. Routed block
 
