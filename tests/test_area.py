@@ -122,6 +122,7 @@ def test_command_line(tmp_path, capsys):
         ["rosum_xnor2tg_1_area", "rosum_xnor2tg_1", "11", "19.9584", "16.3296", "missed"],
         ["rosum_maj3_1_area", "rosum_maj3_1", "28", "50.8032", "18.1440", "missed"],
         ["rosum_ha_1_area", "rosum_ha_1", "16", "29.0304", "23.5872", "missed"],
+        ["rosum_lcafa3_1_area", "rosum_lcafa3_1", "22", "39.9168", "23.5872", "missed"],
         ["rosum_lcafa2_1_area", "rosum_lcafa2_1", "20", "36.2880", "25.4016", "missed"],
         ["rosum_fa_1_area", "rosum_fa_1", "36", "65.3184", "32.6592", "missed"]]
     assert area.main(["--config", str(tmp_path / "signoff.toml")]) == 1

@@ -106,6 +106,31 @@ module rosum_lcafa2_1 (
 
 endmodule
 
+module rosum_lcafa3_1 (
+    input  A,
+    input  B,
+    input  C,
+    output SUM,
+    output COUT
+);
+
+    assign SUM = (A ^ B) & !C | C;
+    assign COUT = C;
+
+    specify
+        if (B == 1'b0 && C == 1'b0) (A => SUM) = (0.241, 0.2393);
+        if (B == 1'b1 && C == 1'b0) (A => SUM) = (0.2686, 0.244);
+        if (A == 1'b0 && C == 1'b0) (B => SUM) = (0.2336, 0.2351);
+        if (A == 1'b1 && C == 1'b0) (B => SUM) = (0.2686, 0.2388);
+        if ((A == 1'b0 && B == 1'b0) || (A == 1'b1 && B == 1'b1)) (C => SUM) = (0.1169, 0.1483);
+        if (A == 1'b0 && B == 1'b0) (C => COUT) = (0.14, 0.1318);
+        if (A == 1'b1 && B == 1'b1) (C => COUT) = (0.14, 0.1318);
+        if (A == 1'b0 && B == 1'b1) (C => COUT) = (0.14, 0.1318);
+        if (A == 1'b1 && B == 1'b0) (C => COUT) = (0.14, 0.1318);
+    endspecify
+
+endmodule
+
 module rosum_lcafa4_1 (
     input  A,
     input  B,

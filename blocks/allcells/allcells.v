@@ -20,7 +20,9 @@ module allcells (
     input  [2:0] maj3_d,
     output       maj3_q,
     input  [1:0] ha_d,
-    output [1:0] ha_q
+    output [1:0] ha_q,
+    input  [2:0] lcafa3_d,
+    output [1:0] lcafa3_q
 );
 
     // ---- rosum_xor2tg_1 ------------------------------------------------------
@@ -136,5 +138,21 @@ module allcells (
 
     sg13g2_dfrbp_1 u_ha_sum  (.CLK(clk), .RESET_B(rst_n), .D(ha_sum), .Q(ha_q[0]), .Q_N());
     sg13g2_dfrbp_1 u_ha_cout (.CLK(clk), .RESET_B(rst_n), .D(ha_cout), .Q(ha_q[1]), .Q_N());
+
+    // ---- rosum_lcafa3_1 ------------------------------------------------------
+
+    wire [2:0] lcafa3_in;
+    wire       lcafa3_sum;
+    wire       lcafa3_cout;
+
+    sg13g2_dfrbp_1 u_lcafa3_a (.CLK(clk), .RESET_B(rst_n), .D(lcafa3_d[0]), .Q(lcafa3_in[0]), .Q_N());
+    sg13g2_dfrbp_1 u_lcafa3_b (.CLK(clk), .RESET_B(rst_n), .D(lcafa3_d[1]), .Q(lcafa3_in[1]), .Q_N());
+    sg13g2_dfrbp_1 u_lcafa3_c (.CLK(clk), .RESET_B(rst_n), .D(lcafa3_d[2]), .Q(lcafa3_in[2]), .Q_N());
+
+    rosum_lcafa3_1 u_lcafa3 (.A(lcafa3_in[0]), .B(lcafa3_in[1]), .C(lcafa3_in[2]),
+                             .SUM(lcafa3_sum), .COUT(lcafa3_cout));
+
+    sg13g2_dfrbp_1 u_lcafa3_sum  (.CLK(clk), .RESET_B(rst_n), .D(lcafa3_sum), .Q(lcafa3_q[0]), .Q_N());
+    sg13g2_dfrbp_1 u_lcafa3_cout (.CLK(clk), .RESET_B(rst_n), .D(lcafa3_cout), .Q(lcafa3_q[1]), .Q_N());
 
 endmodule

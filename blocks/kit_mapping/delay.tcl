@@ -19,6 +19,8 @@ set designs {
     xnor2_kit   {A B}   {Y}
     ha_rosum    {A B}   {SUM COUT}
     ha_kit      {A B}   {SUM COUT}
+    lcafa3_rosum {A B C} {SUM COUT}
+    lcafa3_kit   {A B C} {SUM COUT}
 }
 
 # each link takes the netlist, so it is read again for every design

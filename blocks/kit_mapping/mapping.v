@@ -68,3 +68,21 @@ module ha_rosum (A, B, SUM, COUT);
 
     rosum_ha_1 u_ha (.A(A), .B(B), .SUM(SUM), .COUT(COUT));
 endmodule
+
+// SUM = (A ^ B) | C = !(!C XNOR(A, B)) and COUT = C on sg13g2_stdcell
+module lcafa3_kit (A, B, C, SUM, COUT);
+    input  A, B, C;
+    output SUM, COUT;
+    wire   xn;
+
+    sg13g2_xnor2_1  u_xn  (.A(A), .B(B), .Y(xn));
+    sg13g2_nand2b_1 u_sum (.A_N(C), .B(xn), .Y(SUM));
+    assign COUT = C;
+endmodule
+
+module lcafa3_rosum (A, B, C, SUM, COUT);
+    input  A, B, C;
+    output SUM, COUT;
+
+    rosum_lcafa3_1 u_lcafa3 (.A(A), .B(B), .C(C), .SUM(SUM), .COUT(COUT));
+endmodule

@@ -52,6 +52,18 @@ differs from the NAND output beside it, and the COUT, A, B and SUM pin bars \
 each need a Metal2 track clear of the contacts beside them."""
 
 [[miss]]
+row    = "rosum_lcafa3_1_area"
+cell   = "rosum_lcafa3_1"
+sites  = 22
+area   = 39.9168
+limit  = 23.5872
+reason = """Drawn in 22 sites against the target of 13, as the layout of \
+rosum_lcafa4_1 with VDD in place of XN as the data of the C-high gate, 22 \
+transistors. It keeps the XNOR and its X inverter, both transmission gates, \
+the C inverter and the Cn2 and COUT inverters that DR-8 asks for. No \
+narrower arrangement has been tried yet."""
+
+[[miss]]
 row    = "rosum_lcafa2_1_area"
 cell   = "rosum_lcafa2_1"
 sites  = 20

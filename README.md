@@ -42,7 +42,7 @@ The tools that the project needs are listed below.
 
 ## 5. Cells
 
-The cells built so far are listed below. Width and transistor count are printed by `python3 -m rosum.layout`, and the area is the figure CELL.area_um2 of the lvs check of `signoff run signoff/rosum.toml`, both from the runs of 2026-12-20 that produced the committed LEF. The width targets are 9 sites for rosum_xor2tg_1 and rosum_xnor2tg_1, 10 for rosum_maj3_1, 13 for rosum_ha_1, 14 for rosum_lcafa2_1 and 18 for rosum_fa_1, and all six are missed (signoff/pending).
+The cells built so far are listed below. Width and transistor count are printed by `python3 -m rosum.layout`, and the area is the figure CELL.area_um2 of the lvs check of `signoff run signoff/rosum.toml`, both from the runs of 2026-12-20 that produced the committed LEF. The width targets are 9 sites for rosum_xor2tg_1 and rosum_xnor2tg_1, 10 for rosum_maj3_1, 13 for rosum_ha_1 and rosum_lcafa3_1, 14 for rosum_lcafa2_1 and 18 for rosum_fa_1, and all seven are missed (signoff/pending).
 
 | Cell | Function | Width (sites) | Width (um) | Area (um2) | Transistors | Paper's transistors |
 |---|---|---|---|---|---|---|
@@ -54,6 +54,7 @@ The cells built so far are listed below. Width and transistor count are printed 
 | rosum_xnor2tg_1 | Y = !(A ^ B) | 11 | 5.28 | 19.96 | 10 | none |
 | rosum_maj3_1 | X = AB + BC + CA | 28 | 13.44 | 50.80 | 22 | none |
 | rosum_ha_1 | SUM = A ^ B, COUT = AB | 16 | 7.68 | 29.03 | 14 | none |
+| rosum_lcafa3_1 | SUM = (A ^ B) !C + C, COUT = C | 22 | 10.56 | 39.92 | 22 | 9 |
 
 The sign-off spec check reads the area of a cell at its GDS bounding box, which takes in the NWell past the cell edges (23.18 um2 for rosum_xor2tg_1), so the width rows can't pass there at any width. `python3 -m rosum.area` stands in. It reads SIZE from each LEF abstract and prints every width row as met or missed, and tests/test_area.py holds the misses to the list in tests/cases/area_misses.toml.
 
@@ -70,6 +71,7 @@ The figures below are read from the committed Liberty files and, for sg13g2_xor2
 | rosum_xnor2tg_1 | typ_1p20V_25C | 205.9 | 222.1 | 9.3 to 22.5 | 227 | A 3.4, B 4.9 |
 | rosum_maj3_1 | typ_1p20V_25C | 335.9 | 112.7 | 17.4 to 35.2 | 285 | A 3.9, B 4.1, C 2.5 |
 | rosum_ha_1 | typ_1p20V_25C | 240.8 | 112.2 | 14.8 to 15.7 | 240 | A 4.0, B 4.1 |
+| rosum_lcafa3_1 | typ_1p20V_25C | 268.6 | 203.8 | 12.7 to 27.5 | 356 | A 4.1, B 4.0, C 6.6 |
 | rosum_xor2tg_1 | slow_1p08V_125C | 309.5 | 344.1 | 7.7 to 18.7 | 1549 | A 3.3, B 4.7 |
 | rosum_lcafa1_1 | slow_1p08V_125C | 451.2 | 350.9 | 15.2 to 28.4 | 2750 | A 3.8, B 4.0, C 2.6 |
 | sg13g2_xor2_1 | slow_1p08V_125C | 362.1 | 338.6 | 6.8 to 12.5 | 862 | A 5.3, B 4.8 |
@@ -79,8 +81,9 @@ The figures below are read from the committed Liberty files and, for sg13g2_xor2
 | rosum_xnor2tg_1 | slow_1p08V_125C | 311.7 | 342.7 | 7.7 to 18.5 | 1549 | A 3.3, B 4.7 |
 | rosum_maj3_1 | slow_1p08V_125C | 530.5 | 175.9 | 14.3 to 28.6 | 1690 | A 3.8, B 4.0, C 2.4 |
 | rosum_ha_1 | slow_1p08V_125C | 364.3 | 174.9 | 12.2 to 12.9 | 1365 | A 3.8, B 4.0 |
+| rosum_lcafa3_1 | slow_1p08V_125C | 415.9 | 319.0 | 10.1 to 22.6 | 2086 | A 3.9, B 3.9, C 6.4 |
 
-The rosum_lcafa1_1, rosum_lcafa2_1, rosum_lcafa4_1, rosum_fa_1, rosum_xnor2tg_1, rosum_maj3_1 and rosum_ha_1 figures were read from the Liberty files characterised on 2026-12-20, which the committed ones equal. Its worst delay is that of B to SUM with A and C low, where the XNOR's series PMOS pair pulls X up through the transmission gate.
+The rosum_lcafa1_1, rosum_lcafa2_1, rosum_lcafa3_1, rosum_lcafa4_1, rosum_fa_1, rosum_xnor2tg_1, rosum_maj3_1 and rosum_ha_1 figures were read from the Liberty files characterised on 2026-12-20, which the committed ones equal. Its worst delay is that of B to SUM with A and C low, where the XNOR's series PMOS pair pulls X up through the transmission gate.
 
 rosum_xor2tg_1 passes A through two inverters (An, Ab) and B through one (Bn). One transmission gate passes An while B is high and the other passes Ab while B is low, so every input pin reaches gates only and X is driven through one transmission gate from a static inverter. The transmission gates and the A and An inverters have the widths of sg13g2_inv_1 (NMOS 0.74 um, PMOS 1.12 um). The B inverter drives only the four gates of the pair and is 0.55 um and 0.84 um.
 
@@ -98,7 +101,7 @@ rosum_fa_1 is the exact adder, two selections steered by the XOR of A and B as t
 
 The XNOR stands at the left end of rosum_fa_1 and the SUM inverter at the right end, so that no wire crosses either. Every stage between them is small enough for poly to pass above its PMOS and below its NMOS, which is why the COUT inverter is drawn as two fingers. XN leaves the XNOR along the top poly lane and M along the bottom one, both over the COUT inverter, and XN then runs as one zigzag of poly through both pairs and the gates of both X inverters. Each X inverter reaches the far gate of its pair along the bottom poly lane, Cn runs along the top poly lane from the Cb inverter to the COUT pair, and COUTN and SUMN leave their pairs along the bottom Metal1 lane. The cell is 36 sites wide against the target of 18. The four gaps where wires change lanes are 2.5 um wider than plain diffusion breaks, about 5 sites, the C and COUT pin bars beside supply straps take about 1 site more, and the cell has six diffusion breaks in all.
 
-The kit mappings that set the targets are set beside rosum_fa_1, rosum_xnor2tg_1, rosum_maj3_1 and rosum_ha_1 in the table below: sg13g2_a21o_1, sg13g2_and2_1 and two sg13g2_xor2_1 for the full adder, sg13g2_xnor2_1 for XNOR2, two sg13g2_nand2_1 with sg13g2_o21ai_1 for MAJ3, and sg13g2_xor2_1 with sg13g2_and2_1 for the half adder. blocks/kit_mapping holds each cell and its mapping as netlists, and `sta -no_init -exit blocks/kit_mapping/delay.tcl` reads them at the datasheet point of the typical corner, the rosum cells from the committed Liberty and the mappings from the kit's. The delays are those of that run on 2026-12-20, the worst over every input edge to every output. A mapping's energy is the sum of its cells' ranges read from the kit's Liberty as in the table above, so each event is booked with every cell switching. The two Liberty files come from different characterisers, and ours reads kit cells 2 to 13 % faster than the kit's Liberty (Section 6), so the comparison by one characteriser is left to the datasheet that signoff/pending lists.
+The kit mappings that set the targets are set beside rosum_fa_1, rosum_xnor2tg_1, rosum_maj3_1, rosum_ha_1 and rosum_lcafa3_1 in the table below: sg13g2_a21o_1, sg13g2_and2_1 and two sg13g2_xor2_1 for the full adder, sg13g2_xnor2_1 for XNOR2, two sg13g2_nand2_1 with sg13g2_o21ai_1 for MAJ3, sg13g2_xor2_1 with sg13g2_and2_1 for the half adder, and sg13g2_xnor2_1 with sg13g2_nand2b_1 for LCAFA3, whose COUT is C on a wire. blocks/kit_mapping holds each cell and its mapping as netlists, and `sta -no_init -exit blocks/kit_mapping/delay.tcl` reads them at the datasheet point of the typical corner, the rosum cells from the committed Liberty and the mappings from the kit's. The delays are those of that run on 2026-12-20, the worst over every input edge to every output. A mapping's energy is the sum of its cells' ranges read from the kit's Liberty as in the table above, so each event is booked with every cell switching. The two Liberty files come from different characterisers, and ours reads kit cells 2 to 13 % faster than the kit's Liberty (Section 6), so the comparison by one characteriser is left to the datasheet that signoff/pending lists.
 
 | Design | Width (sites) | Area (um2) | Transistors | Worst delay (ps) | Energy (fJ) |
 |---|---|---|---|---|---|
@@ -110,6 +113,8 @@ The kit mappings that set the targets are set beside rosum_fa_1, rosum_xnor2tg_1
 | two sg13g2_nand2_1, sg13g2_o21ai_1 | 13 | 23.59 | 12 | 270.8, A to X | 13.4 to 21.9 |
 | rosum_ha_1 | 16 | 29.03 | 14 | 240.8, B to SUM | 14.8 to 15.7 |
 | sg13g2_xor2_1, sg13g2_and2_1 | 13 | 23.59 | 16 | 241.8, A to SUM | 20.5 to 29.6 |
+| rosum_lcafa3_1 | 22 | 39.92 | 22 | 268.6, A to SUM | 12.7 to 27.5 |
+| sg13g2_xnor2_1, sg13g2_nand2b_1 | 13 | 23.59 | 16 | 268.1, A to SUM | 13.9 to 21.7 |
 
 rosum_fa_1 meets the plan's delay target, the mapping's worst delay, by 24.3 ps in this run, and misses its width target by 18 sites and the mapping's width by 8.
 
@@ -118,6 +123,8 @@ rosum_xnor2tg_1 is rosum_xor2tg_1 with the data of its transmission gates exchan
 rosum_maj3_1 computes X = AB + BC + CA as the COUT half of rosum_fa_1. The XNOR gives XN and M, an inverter gives P = A ^ B, and a pair of transmission gates steered by P and XN forms Y = P ? Cn : M, which X inverts with the widths of sg13g2_inv_1 in two fingers. Its layout is the left part of rosum_fa_1 up to the first X inverter, with a C inverter at the right edge that sends Cn along the top poly lane to the pair from a contact in the gap beside it. The plan offered a static mirror majority with an output inverter (12 transistors, the 10-site target) or a transmission-gate form, to be chosen by area and delay. The mirror was not drawn. In every gate order with a single output node, its A and B gates stand on both sides of that node (a scratch enumeration in the session that drew the cell, not kept), so both must cross the output strap on the two poly lanes. The channel left under those lanes holds one Metal1 track, and the internal nodes of the NMOS and PMOS networks each appear twice and need a link of their own. The transmission-gate form reuses geometry that had passed sign-off in rosum_fa_1, so it is the one drawn, at 28 sites and 22 transistors. It is 15 sites wider than its kit mapping and 65.1 ps slower in the run above, and signoff/pending keeps the width miss.
 
 rosum_ha_1 is the XNOR of rosum_lcafa1_1 between two inverters with the widths of sg13g2_inv_1: SUM inverts XN at the right edge, and COUT inverts M, the NAND output inside the XNOR, at the left edge. Each output has a stage of its own, so no load on one output reaches the other (rule 6), and the cell uses no transmission gate. It has 14 transistors, is 16 sites wide against the target of 13, the width of its kit mapping, and is as fast as the mapping in the run above. The COUT inverter stands behind a diffusion break, and the COUT, A, B and SUM pin bars each need a Metal2 track clear of the contacts beside them.
+
+rosum_lcafa3_1 computes SUM = (A ^ B) !C + C, which is (A ^ B) + C, and COUT = C (LCAFA3 of "Design of Low-Cost Approximate CMOS Full Adders", Section III.A). Its transmission gates are steered by C and Cn as in the paper: one passes VDD while C is high and the other passes X = A ^ B while C is low. The paper's cell has 9 transistors and passes C itself to SUM through its gate. Under the circuit rules every data node comes from a static stage and no input pin reaches a source or drain, so the cell is that of rosum_lcafa4_1 with VDD in place of XN as the data of the C-high gate: the XNOR (10), the X inverter (2), the two gates (4), the C inverter (2), and the Cn2 and COUT inverters (4) that give COUT a stage of its own (DR-8) make the 22. The layout is that of rosum_lcafa4_1 too, with the NMOS of the C-high gate joined to VDD by a strap up to the PMOS supply column, and XN running only from the XNOR to the X inverter through the channel. It is 22 sites wide against the target of 13, the width of its kit mapping, and as fast as the mapping in the run above (268.6 ps against 268.1 ps), and signoff/pending keeps the width miss.
 
 doc/lcafa1_lcafa4.rst, generated by `python3 -m rosum.compare`, sets rosum_lcafa1_1 and rosum_lcafa4_1 beside each other and beside the kit mapping of the same function (two sg13g2_xnor2_1), at both corners. Its cell figures come from the committed Liberty files and its mapping figures from OpenSTA on the kit's Liberty, and tests/test_compare.py holds the OpenSTA delay of one stage to the kit's table entry. In the report of 2026-12-20, rosum_lcafa1_1 is the faster from every input to SUM (290.6 ps against 387.2 ps from the slower of A and B at the typical corner), and rosum_lcafa4_1 is 2 sites narrower, takes less switching energy and leaks less. The kit mapping is faster from C to SUM than either (216.2 ps), at 16 sites, because it needs no stage for COUT and no inverter for the complement of the selection.
 
@@ -215,7 +222,7 @@ rosum/metrics.py enumerates LCAFA1 to LCAFA4 over their 8 input vectors against 
 | LCAFA4 | 0 | 2/8 | 2 | 2/16 | 2 | 0.500 |
 | FA | 0 | 0 | 0 | 0 | 0 | 0.000 |
 
-The paper's rows of Tables II and IV are kept in tests/fixtures/paper_tables.toml, and `python3 -m rosum.metrics --report doc/paper_comparison.rst` writes the comparison. The largest error distance by equation 1, with R = 2 Cout + Sum, is 2 for LCAFA2 and LCAFA3 against the 4 of Table IV, whose ED equals the count of wrong output bits. These two mismatches are listed with their reasons in tests/cases/paper_mismatches.toml, and tests/test_metrics.py fails when the mismatches found differ from that list. The sign-off fault metrics_swap_weights swaps the weights of Sum and Cout in a copy, which moves the largest distance of LCAFA1 and LCAFA4 to 1, and the comparison catches it. tests/test_simulate.py runs the Verilog model of each drawn adder in Icarus over the 8 vectors and compares it with the enumerator. It runs on every adder drawn so far (rosum_lcafa1_1, rosum_lcafa2_1, rosum_lcafa4_1 and rosum_fa_1) and on the stand-in models of tests/cases/verilog/lcafa_case.v, where a wrong model is caught. The same test also holds the model of rosum_lcafa2_1 to a second form of its sum, SUM = B ^ (A | C), written apart from the paper's equations.
+The paper's rows of Tables II and IV are kept in tests/fixtures/paper_tables.toml, and `python3 -m rosum.metrics --report doc/paper_comparison.rst` writes the comparison. The largest error distance by equation 1, with R = 2 Cout + Sum, is 2 for LCAFA2 and LCAFA3 against the 4 of Table IV, whose ED equals the count of wrong output bits. These two mismatches are listed with their reasons in tests/cases/paper_mismatches.toml, and tests/test_metrics.py fails when the mismatches found differ from that list. The sign-off fault metrics_swap_weights swaps the weights of Sum and Cout in a copy, which moves the largest distance of LCAFA1 and LCAFA4 to 1, and the comparison catches it. tests/test_simulate.py runs the Verilog model of each drawn adder in Icarus over the 8 vectors and compares it with the enumerator. It runs on every adder drawn so far (rosum_lcafa1_1, rosum_lcafa2_1, rosum_lcafa3_1, rosum_lcafa4_1 and rosum_fa_1) and on the stand-in models of tests/cases/verilog/lcafa_case.v, where a wrong model is caught. The same test also holds the model of rosum_lcafa2_1 to a second form of its sum, SUM = B ^ (A | C), written apart from the paper's equations.
 
 ## 9. Repository
 
