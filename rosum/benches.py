@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# benches.py   swing bench deck written from the library
+# benches.py   swing, load and drive bench decks written from the library
 # ----------------------------------------------------------------------------
 
 import argparse
@@ -20,6 +20,9 @@ OTHER_LOADS_FF = (1.0, 300.0)
 ALLOWANCE_PS = 2.0
 ALLOWANCE_SHARE = 0.05
 EVENT_NS = 8.0                      # inputs set at the start, the edge at the middle
+
+# drive bench: a cell of drive k against its drive-1 cell
+DRIVE_RATIO_MAX = 1.1
 
 
 def gray(count):
@@ -110,6 +113,11 @@ def load_arcs(cell):
     """Every input edge that switches an output, in library order."""
     if len(cell.outputs) != 2:
         raise CharError(f"{cell.name}: the load bench needs two outputs, not {len(cell.outputs)}")
+    return switching_arcs(cell)
+
+
+def switching_arcs(cell):
+    """Every input edge that switches an output, in library order, for any number of outputs."""
     arcs = []
     for output, function in cell.outputs.items():
         for pin in cell.inputs:
@@ -146,6 +154,26 @@ def loads_bench(cell):
     return f"loads_{cell.name}".lower()
 
 
+def _arc_sources(cell, arcs, prefix):
+    """Two half events per arc: the side state with the pin at its first level, then the edge."""
+    levels = {pin: [] for pin in cell.inputs}
+    for arc in arcs:
+        side = dict(arc.side)
+        for pin in cell.inputs:
+            start = int(not arc.input_rising) if pin == arc.pin else side[pin]
+            end = int(arc.input_rising) if pin == arc.pin else side[pin]
+            levels[pin] += [start, end]
+    return [_steps(f"{prefix}_{pin.lower()}", levels[pin]) for pin in cell.inputs]
+
+
+def _arc_delay(name, arc, index, input_net, output_net):
+    """Measure from the input's edge of event index to the output's, both at half the supply."""
+    start = (2 * index + 1) * EVENT_NS / 2 - 0.1
+    trig = f"trig v({input_net}) val='vdd/2' td={start:g}n {'rise' if arc.input_rising else 'fall'}=1"
+    targ = f"targ v({output_net}) val='vdd/2' td={start:g}n {'rise' if arc.output_rising else 'fall'}=1"
+    return f".meas tran {name} {trig} {targ}"
+
+
 def loads_deck(cell):
     arcs = load_arcs(cell)
     prefix = cell.name.lower()
@@ -157,16 +185,7 @@ def loads_deck(cell):
         "vvss vss 0 0",
         "",
     ]
-
-    # two half events per arc: the side state with the pin at its first level, then the edge
-    levels = {pin: [] for pin in cell.inputs}
-    for arc in arcs:
-        side = dict(arc.side)
-        for pin in cell.inputs:
-            start = int(not arc.input_rising) if pin == arc.pin else side[pin]
-            end = int(arc.input_rising) if pin == arc.pin else side[pin]
-            levels[pin] += [start, end]
-    lines += [_steps(f"{prefix}_{pin.lower()}", levels[pin]) for pin in cell.inputs]
+    lines += _arc_sources(cell, arcs, prefix)
 
     outputs = list(cell.outputs)
     for measured in outputs:
@@ -183,14 +202,11 @@ def loads_deck(cell):
     measures = []
     for index, arc in enumerate(arcs):
         name = arc.figure(cell)
-        start = (2 * index + 1) * EVENT_NS / 2 - 0.1
-        trig = f"trig v({prefix}_{arc.pin.lower()}) val='vdd/2' td={start:g}n {'rise' if arc.input_rising else 'fall'}=1"
-        targ_edge = "rise" if arc.output_rising else "fall"
         delays = []
         for load in OTHER_LOADS_FF:
             net = f"{prefix}_{arc.output.lower()}_{load:g}f_{arc.output.lower()}"
             delay = f"{name}_{load:g}f"
-            measures.append(f".meas tran {delay} {trig} targ v({net}) val='vdd/2' td={start:g}n {targ_edge}=1")
+            measures.append(_arc_delay(delay, arc, index, f"{prefix}_{arc.pin.lower()}", net))
             delays.append(delay)
         small, large = delays
         allowance = f"max({ALLOWANCE_PS:g}e-12,{ALLOWANCE_SHARE:g}*{small})"
@@ -232,16 +248,116 @@ def loads_rows(cells):
     return "\n".join(lines) + "\n"
 
 
+# ---- drive bench --------------------------------------------------------------
+# A cell whose name ends in _k, k above 1, is the cell of the same name ending
+# in _1 with k times the drive. Both are driven by the same sources through
+# every input edge that switches an output, the _k cell with k times the row
+# load on each output and the _1 cell with the row load. The figure is the
+# worst delay of the _k cell over the worst delay of the _1 cell.
+
+def drive_pairs(cells):
+    """(cell, its _1 cell, drive) for every cell of a drive above 1, in library order."""
+    by_name = {cell.name: cell for cell in cells}
+    pairs = []
+    for cell in cells:
+        stem, _, drive = cell.name.rpartition("_")
+        if not drive.isdigit() or int(drive) < 2:
+            continue
+        base = by_name.get(f"{stem}_1")
+        if base is None:
+            raise CharError(f"{cell.name}: no {stem}_1 in the library to set its drive against")
+        same = (base.inputs == cell.inputs and list(base.outputs) == list(cell.outputs)
+                and base.ports == cell.ports
+                and all(base.outputs[output].value(state) == function.value(state)
+                        for output, function in cell.outputs.items() for state in cell.states()))
+        if not same:
+            raise CharError(f"{cell.name}: its pins or functions differ from {base.name}")
+        pairs.append((cell, base, int(drive)))
+    return pairs
+
+
+def drive_bench(cell):
+    """Name of the drive bench of a cell of a drive above 1."""
+    return f"drive_{cell.name}".lower()
+
+
+def drive_deck(cell, base, drive):
+    arcs = switching_arcs(cell)
+    prefix = cell.name.lower()
+    lines = [
+        f"* worst delay of {cell.name} at {drive} times the row load over that of {base.name} at the row load",
+        f"* Generated by {GENERATOR} from cells/library.toml; rebuild it rather than edit it.",
+        "",
+        "vvdd vdd 0 {vdd}",
+        "vvss vss 0 0",
+        "",
+    ]
+    lines += _arc_sources(cell, arcs, prefix)
+    loads = [(cell, drive * LOAD_FF), (base, LOAD_FF)]
+    for each, load in loads:
+        name = each.name.lower()
+        nets = {pin: f"{prefix}_{pin.lower()}" for pin in each.inputs}
+        nets.update({output: f"{name}_{output.lower()}" for output in each.outputs})
+        ports = " ".join(nets.get(port, port.lower()) for port in each.ports)
+        lines += ["", f"x{name} {ports} {each.name}"]
+        lines += [f"c{name}_{output.lower()} {nets[output]} 0 {load:g}f" for output in each.outputs]
+
+    measures, worst = [], []
+    for each, _ in loads:
+        name = each.name.lower()
+        delays = []
+        for index, arc in enumerate(arcs):
+            delay = f"{name}{arc.figure(cell)[len(prefix):]}"
+            measures.append(_arc_delay(delay, arc, index, f"{prefix}_{arc.pin.lower()}",
+                                       f"{name}_{arc.output.lower()}"))
+            delays.append(delay)
+        worst.append(f"{name}_worst")
+        measures.append(f".meas tran {worst[-1]} param='{_fold('max', delays)}'")
+    measures.append(f".meas tran ratio param='{worst[0]}/{worst[1]}'")
+
+    stop = len(arcs) * EVENT_NS
+    lines += ["", *measures, "", f".tran 20p {stop:g}n", ".end", ""]
+    return "\n".join(lines)
+
+
+def drive_rows(pairs):
+    """The bench entry and the specification row of each cell of a drive above 1, as TOML."""
+    lines = [
+        "# " + "-" * 76,
+        "# drive.toml   drive rows of the rosum library",
+        "# " + "-" * 76,
+        f"# Generated by {GENERATOR} from cells/library.toml; rebuild it rather than edit it.",
+        "",
+    ]
+    for cell, base, drive in pairs:
+        lines += ["", "[[bench]]", f'name = "{drive_bench(cell)}"', f'deck = "benches/{drive_bench(cell)}.sp"']
+    for cell, base, drive in pairs:
+        lines += [
+            "",
+            "[[spec]]",
+            f'name   = "{drive_bench(cell)}"',
+            f'figure = "{drive_bench(cell)}.ratio"',
+            f"max    = {DRIVE_RATIO_MAX:g}",
+            'unit   = "ratio"',
+            f'about  = "worst delay of {cell.name} at {drive * LOAD_FF:g} fF over that of {base.name} '
+            f'at {LOAD_FF:g} fF"',
+        ]
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog=GENERATOR, description="Write the swing and load bench decks.")
+    parser = argparse.ArgumentParser(prog=GENERATOR, description="Write the swing, load and drive bench decks.")
     parser.add_argument("--root", type=Path, default=Path.cwd(), help="project folder")
     parser.add_argument("--out", type=Path, default=Path("build/benches"), help="folder of the decks")
     args = parser.parse_args(argv)
     try:
         cells = load_library(args.root / "cells" / "library.toml")
         pairs = two_output_cells(cells)
-        texts = {"swing.sp": swing_deck(cells), "loads.toml": loads_rows(pairs)}
+        drives = drive_pairs(cells)
+        texts = {"swing.sp": swing_deck(cells), "loads.toml": loads_rows(pairs),
+                 "drive.toml": drive_rows(drives)}
         texts.update({f"{loads_bench(cell)}.sp": loads_deck(cell) for cell in pairs})
+        texts.update({f"{drive_bench(cell)}.sp": drive_deck(cell, base, drive) for cell, base, drive in drives})
     except CharError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -79,6 +79,12 @@ def mismatches(verilog, module, enumerated, folder):
     return problems
 
 
+def adder(cell):
+    """The enumerated adder of a library cell of any drive, rosum_fa_2 as rosum_fa_1, or None."""
+    stem, _, drive = cell.rpartition("_")
+    return CELLS.get(f"{stem}_1") if drive.isdigit() else None
+
+
 def drawn(library_cells):
-    """Library cells that have an enumerator entry."""
-    return sorted(cell for cell in library_cells if cell in CELLS)
+    """Library cells, of any drive, that have an enumerator entry."""
+    return sorted(cell for cell in library_cells if adder(cell))

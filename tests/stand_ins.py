@@ -47,3 +47,28 @@ def own_netlist(folder):
         "",
     ]))
     return path
+
+
+def drive_netlists(folder):
+    """An inverter of drive 1, one of drive 2 made of two in parallel, and a false
+    drive 2 that is a single inverter."""
+    path = folder / "rosum_case_drive.spice"
+    path.write_text("\n".join([
+        "* inverters of drive 1 and 2 from sg13g2_inv_1",
+        f".include {EXTRACTED / 'sg13g2_inv_1.spice'}",
+        ".subckt rosum_case_inv_1 A Y VDD VSS",
+        "X1 Y A VDD VSS sg13g2_inv_1",
+        ".ends rosum_case_inv_1",
+        ".subckt rosum_case_inv_2 A Y VDD VSS",
+        "X1 Y A VDD VSS sg13g2_inv_1",
+        "X2 Y A VDD VSS sg13g2_inv_1",
+        ".ends rosum_case_inv_2",
+        ".subckt rosum_case_weak_2 A Y VDD VSS",
+        "X1 Y A VDD VSS sg13g2_inv_1",
+        ".ends rosum_case_weak_2",
+        ".subckt rosum_case_weak_1 A Y VDD VSS",
+        "X1 Y A VDD VSS sg13g2_inv_1",
+        ".ends rosum_case_weak_1",
+        "",
+    ]))
+    return path

@@ -124,7 +124,8 @@ def test_command_line(tmp_path, capsys):
         ["rosum_ha_1_area", "rosum_ha_1", "16", "29.0304", "23.5872", "missed"],
         ["rosum_lcafa3_1_area", "rosum_lcafa3_1", "22", "39.9168", "23.5872", "missed"],
         ["rosum_lcafa2_1_area", "rosum_lcafa2_1", "20", "36.2880", "25.4016", "missed"],
-        ["rosum_fa_1_area", "rosum_fa_1", "36", "65.3184", "32.6592", "missed"]]
+        ["rosum_fa_1_area", "rosum_fa_1", "36", "65.3184", "32.6592", "missed"],
+        ["rosum_fa_2_area", "rosum_fa_2", "37", "67.1328", "70.7616", "met"]]
     assert area.main(["--config", str(tmp_path / "signoff.toml")]) == 1
     assert "sign-off configuration not found" in capsys.readouterr().err
     assert area.main(["--lef", str(tmp_path / "lef")]) == 1

@@ -13,7 +13,7 @@ from rosum import benches
 from rosum.char.corners import load_corners
 from rosum.char.deck import pdk_root, spiceinit
 from rosum.char.logic import CharError, cell_logic, load_library
-from stand_ins import own_netlist, pair_netlist
+from stand_ins import drive_netlists, own_netlist, pair_netlist
 
 ROOT = Path(__file__).resolve().parents[1]
 LIBRARY = ROOT / "cells" / "library.toml"
@@ -150,3 +150,79 @@ def test_shared_stage_exceeds_the_allowance(tmp_path):
 def test_own_stages_stay_within_the_allowance(tmp_path):
     figures = run_loads(pair_logic("rosum_case_own"), own_netlist(tmp_path), tmp_path)
     assert max(figures.values()) <= 1
+
+
+# ---- drive bench ------------------------------------------------------------
+
+def inverter(name, function="!A"):
+    return cell_logic(name, ["A"], {"Y": function}, ["A", "Y", "VDD", "VSS"])
+
+
+def test_drive_pairs_follow_the_names():
+    cells = load_library(LIBRARY)
+    pairs = [(cell.name, base.name, drive) for cell, base, drive in benches.drive_pairs(cells)]
+    assert ("rosum_fa_2", "rosum_fa_1", 2) in pairs
+    assert all(cell.endswith(f"_{drive}") and base.endswith("_1") for cell, base, drive in pairs)
+    assert benches.drive_pairs([inverter("rosum_case_inv_1")]) == []
+
+
+def test_drive_without_its_first_drive_fails():
+    with pytest.raises(CharError, match="rosum_case_inv_2: no rosum_case_inv_1 in the library"):
+        benches.drive_pairs([inverter("rosum_case_inv_2")])
+
+
+def test_drive_of_another_function_fails():
+    with pytest.raises(CharError, match="rosum_case_inv_2: its pins or functions differ from rosum_case_inv_1"):
+        benches.drive_pairs([inverter("rosum_case_inv_1"), inverter("rosum_case_inv_2", "A")])
+
+
+def test_drive_deck_loads_each_cell_by_its_drive():
+    cell, base = inverter("rosum_case_inv_4"), inverter("rosum_case_inv_1")
+    deck = benches.drive_deck(cell, base, 4)
+    assert "crosum_case_inv_4_y rosum_case_inv_4_y 0 93.6f" in deck
+    assert "crosum_case_inv_1_y rosum_case_inv_1_y 0 23.4f" in deck
+    assert ".meas tran rosum_case_inv_4_worst param='max(rosum_case_inv_4_y_a__rise,rosum_case_inv_4_y_a__fall)'" in deck
+    assert ".meas tran ratio param='rosum_case_inv_4_worst/rosum_case_inv_1_worst'" in deck
+
+
+def test_committed_drive_views_are_current():
+    drives = benches.drive_pairs(load_library(LIBRARY))
+    for cell, base, drive in drives:
+        assert (ROOT / "benches" / f"drive_{cell.name}.sp").read_text() == benches.drive_deck(cell, base, drive)
+    assert (ROOT / "signoff" / "drive.toml").read_text() == benches.drive_rows(drives)
+    rows = tomllib.loads((ROOT / "signoff" / "drive.toml").read_text())
+    assert [row["figure"] for row in rows["spec"]] == [f"drive_{cell.name}.ratio" for cell, _, _ in drives]
+    assert all(row["max"] == 1.1 for row in rows["spec"])
+    assert "signoff/drive.toml" in tomllib.loads(CONFIG.read_text())["include"]
+
+
+# Two kit inverters in parallel at twice the load switch as fast as one at the
+# row load, so the ratio stays near 1. A single inverter named as drive 2 is
+# slowed by the doubled load and must exceed 1.1.
+def run_drive(cell, base, netlist, folder):
+    corner = load_corners(ROOT / "signoff" / "rosum.limits.toml", ["typ_1p20V_25C"])[0]
+    deck = folder / "drive.sp"
+    deck.write_text("\n".join([
+        f"* drive bench on {cell.name}",
+        f".lib {pdk_root()}/libs.tech/ngspice/models/cornerMOSlv.lib {corner.models}",
+        f".temp {corner.temp:g}",
+        f".param vdd={corner.vdd:g}",
+        f".include {netlist}",
+        *benches.drive_deck(cell, base, 2).splitlines()[1:],
+    ]))
+    (folder / ".spiceinit").write_text(spiceinit())
+    process = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=600)
+    assert process.returncode == 0, process.stdout[-2000:] + process.stderr[-2000:]
+    match = re.search(r"^\s*ratio\s*=\s*([-+0-9.eE]+)", process.stdout, re.M)
+    assert match, process.stdout[-2000:]
+    return float(match.group(1))
+
+
+def test_doubled_inverter_keeps_its_delay(tmp_path):
+    ratio = run_drive(inverter("rosum_case_inv_2"), inverter("rosum_case_inv_1"), drive_netlists(tmp_path), tmp_path)
+    assert 0.9 < ratio <= 1.1
+
+
+def test_single_inverter_at_twice_the_load_exceeds_the_limit(tmp_path):
+    ratio = run_drive(inverter("rosum_case_weak_2"), inverter("rosum_case_weak_1"), drive_netlists(tmp_path), tmp_path)
+    assert ratio > 1.3

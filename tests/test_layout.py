@@ -382,3 +382,90 @@ def test_count_faults(key, value, item, message):
     with pytest.raises(stick.DescriptionError,
                        match=f"^rosum_lcafa2_1: {re.escape(item)}: .*{message}"):
         lcafa2_with_fill(key, value)
+
+
+# ---- devices of several fingers ---------------------------------------------
+
+FINGERS = CASES / "rosum_fingers_case.py"
+FINGERS_CELL = runpy.run_path(str(FINGERS))["CELL"]
+
+
+def fingers_with(change):
+    data = copy.deepcopy(FINGERS_CELL)
+    change(data)
+    return stick.parse(data, FINGERS)
+
+
+def test_two_fingers(rules):
+    """NMOS 1.48 um and PMOS 2.24 um drawn as two fingers about one shared drain."""
+    cell = stick.load_cell(FINGERS)
+    assert [column.nets["n"] for column in cell.columns] == \
+        ["VSS", "A", "Y", "A", "VSS", "Y", "C", "Z", "C", "Y"]
+    assert [column.nets["p"] for column in cell.columns] == \
+        ["VDD", "A", "Y", "A", "VDD", "Y", "Cn", "Z", "Cn", "Y"]
+    geometry = build_cell(cell, rules)
+    assert sorted(geometry.gates) == sorted(
+        [("n", 1, "A", pytest.approx(0.74), 0.13), ("n", 3, "A", pytest.approx(0.74), 0.13),
+         ("p", 1, "A", pytest.approx(1.12), 0.13), ("p", 3, "A", pytest.approx(1.12), 0.13),
+         ("n", 6, "C", pytest.approx(0.74), 0.13), ("n", 8, "C", pytest.approx(0.74), 0.13),
+         ("p", 6, "Cn", pytest.approx(1.12), 0.13), ("p", 8, "Cn", pytest.approx(1.12), 0.13)])
+    # the shared drains carry full contact columns in both rows
+    assert contacts_at(geometry, 2, 0.70, 1.44) == 2
+    assert contacts_at(geometry, 2, 2.06, 3.18) == 3
+    assert contacts_at(geometry, 7, 0.70, 1.44) == 2
+    # each gate net is one piece of poly, and the joins cross no diffusion
+    for net in ("A", "C", "Cn"):
+        assert geometry.region("GatPoly", net).count() == 1
+    assert (geometry.region("GatPolyRoute") & geometry.region("Activ")).is_empty()
+
+
+def test_three_fingers(rules):
+    """An odd count ends on the drain, so the strip may go on."""
+    cell = fingers_with(lambda data: data.update(
+        nmos="VSS A*3 Y | Y C*2 Z", pmos="VDD A*3 Y | Y Cn*2 Z",
+        widths={"n": 0.74, "p": 1.12, "n:1": 1.48, "p:1": 2.24, "n:8": 1.48, "p:8": 2.24}))
+    assert [column.nets["n"] for column in cell.columns[:8]] == \
+        ["VSS", "A", "Y", "A", "VSS", "A", "Y", "Y"]
+    geometry = build_cell(cell, rules)
+    assert [g[3] for g in geometry.gates if g[0] == "n" and g[2] == "A"] == [pytest.approx(1.48 / 3)] * 3
+
+
+# A finger needs Cnt.a + 2 Cnt.c = 0.30 um, so 0.60 um makes two fingers and
+# 0.59 um does not.
+def test_finger_too_narrow(rules):
+    build_cell(fingers_with(lambda data: data["widths"].update({"n:1": 0.60})), rules)
+    with pytest.raises(stick.DescriptionError,
+                       match=r"^rosum_fingers_case: nmos of column 1, a finger of 2: "
+                             r"0.295 um holds no contact \(0.30 um at least\)"):
+        build_cell(fingers_with(lambda data: data["widths"].update({"n:1": 0.59})), rules)
+
+
+def test_finger_too_wide(rules):
+    with pytest.raises(stick.DescriptionError,
+                       match=r"^rosum_fingers_case: pmos of column 6, a finger of 2: "
+                             r"1.245 um does not fit"):
+        build_cell(fingers_with(lambda data: data["widths"].update({"p:6": 2.49})), rules)
+
+
+FINGER_FAULTS = {
+    "even count inside a strip": (lambda data: data.update(nmos="VSS A*2 Y C Z", pmos="VDD A*2 Y Cn Z"),
+                                  "nmos strip", "2 fingers end on VSS, so the device must end its strip"),
+    "one finger": (lambda data: data.update(nmos="VSS A*1 Y | Y C*2 Z"),
+                   "nmos strip", "A*1: a device is drawn as 2 or more fingers"),
+    "counts differ": (lambda data: data.update(nmos="VSS A*3 Y | Y C*2 Z",
+                                               pmos="VDD A Y A VDD A Y | Y Cn*2 Z"),
+                      "strips", "gate 0 has 3 nmos and 1 pmos fingers"),
+    "width at a later finger": (lambda data: data["widths"].update({"n:3": 1.0}),
+                                "widths n:3", "is a later finger of the device at column 1"),
+    "place at a later finger": (lambda data: data.setdefault("place", {}).update({"p:8": "rail"}),
+                                "place p:8", "is a later finger of the device at column 6"),
+    "count not a number": (lambda data: data.update(nmos="VSS A*x Y | Y C*2 Z", pmos="VDD A*x Y | Y Cn*2 Z"),
+                           "column 1", "bad net name 'A*x'"),
+}
+
+
+@pytest.mark.parametrize("change, item, message", FINGER_FAULTS.values(), ids=FINGER_FAULTS.keys())
+def test_finger_faults(change, item, message):
+    with pytest.raises(stick.DescriptionError,
+                       match=f"^rosum_fingers_case: {re.escape(item)}: .*{re.escape(message)}"):
+        fingers_with(change)

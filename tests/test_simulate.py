@@ -23,9 +23,9 @@ def library_cells():
 
 def test_drawn_cells_match_enumerator(tmp_path):
     drawn = simulate.drawn(library_cells())
-    assert {"rosum_lcafa2_1", "rosum_fa_1"} <= set(drawn)
+    assert {"rosum_lcafa2_1", "rosum_fa_1", "rosum_fa_2"} <= set(drawn)
     for cell in drawn:
-        name = simulate.CELLS[cell]
+        name = simulate.adder(cell)
         enumerated = metrics.enumerate_cell(name, metrics.ADDERS[name])
         assert simulate.mismatches(VERILOG, cell, enumerated, tmp_path) == []
 
@@ -40,6 +40,14 @@ def test_lcafa2_second_form(tmp_path):
 
 def test_every_enumerated_cell_is_a_library_name():
     assert sorted(simulate.CELLS) == ["rosum_fa_1"] + [f"rosum_lcafa{k}_1" for k in range(1, 5)]
+
+
+def test_drives_share_their_adder():
+    assert simulate.adder("rosum_fa_2") == simulate.adder("rosum_fa_1") == "FA"
+    assert simulate.adder("rosum_lcafa4_4") == "LCAFA4"
+    assert simulate.adder("rosum_xor2tg_1") is None
+    assert simulate.adder("rosum_fa_x") is None
+    assert simulate.drawn(["rosum_maj3_1", "rosum_fa_2", "rosum_lcafa1_1"]) == ["rosum_fa_2", "rosum_lcafa1_1"]
 
 
 # ---- the harness on stand-in models ------------------------------------------

@@ -32,6 +32,32 @@ module rosum_fa_1 (
 
 endmodule
 
+module rosum_fa_2 (
+    input  A,
+    input  B,
+    input  C,
+    output SUM,
+    output COUT
+);
+
+    assign SUM = A ^ B ^ C;
+    assign COUT = A & B | B & C | C & A;
+
+    specify
+        if ((B == 1'b0 && C == 1'b0) || (B == 1'b1 && C == 1'b1)) (A => SUM) = (0.3159, 0.3721);
+        if ((B == 1'b0 && C == 1'b1) || (B == 1'b1 && C == 1'b0)) (A => SUM) = (0.3697, 0.351);
+        if ((B == 1'b0 && C == 1'b1) || (B == 1'b1 && C == 1'b0)) (A => COUT) = (0.3462, 0.316);
+        if ((A == 1'b0 && C == 1'b0) || (A == 1'b1 && C == 1'b1)) (B => SUM) = (0.3122, 0.3751);
+        if ((A == 1'b0 && C == 1'b1) || (A == 1'b1 && C == 1'b0)) (B => SUM) = (0.3728, 0.3473);
+        if ((A == 1'b0 && C == 1'b1) || (A == 1'b1 && C == 1'b0)) (B => COUT) = (0.3425, 0.3117);
+        if ((A == 1'b0 && B == 1'b0) || (A == 1'b1 && B == 1'b1)) (C => SUM) = (0.2001, 0.2202);
+        if ((A == 1'b0 && B == 1'b1) || (A == 1'b1 && B == 1'b0)) (C => SUM) = (0.2658, 0.2599);
+        if (A == 1'b0 && B == 1'b1) (C => COUT) = (0.2015, 0.2189);
+        if (A == 1'b1 && B == 1'b0) (C => COUT) = (0.2015, 0.2189);
+    endspecify
+
+endmodule
+
 module rosum_ha_1 (
     input  A,
     input  B,

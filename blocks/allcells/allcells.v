@@ -22,7 +22,9 @@ module allcells (
     input  [1:0] ha_d,
     output [1:0] ha_q,
     input  [2:0] lcafa3_d,
-    output [1:0] lcafa3_q
+    output [1:0] lcafa3_q,
+    input  [2:0] fa2_d,
+    output [1:0] fa2_q
 );
 
     // ---- rosum_xor2tg_1 ------------------------------------------------------
@@ -154,5 +156,20 @@ module allcells (
 
     sg13g2_dfrbp_1 u_lcafa3_sum  (.CLK(clk), .RESET_B(rst_n), .D(lcafa3_sum), .Q(lcafa3_q[0]), .Q_N());
     sg13g2_dfrbp_1 u_lcafa3_cout (.CLK(clk), .RESET_B(rst_n), .D(lcafa3_cout), .Q(lcafa3_q[1]), .Q_N());
+
+    // ---- rosum_fa_2 ----------------------------------------------------------
+
+    wire [2:0] fa2_in;
+    wire       fa2_sum;
+    wire       fa2_cout;
+
+    sg13g2_dfrbp_1 u_fa2_a (.CLK(clk), .RESET_B(rst_n), .D(fa2_d[0]), .Q(fa2_in[0]), .Q_N());
+    sg13g2_dfrbp_1 u_fa2_b (.CLK(clk), .RESET_B(rst_n), .D(fa2_d[1]), .Q(fa2_in[1]), .Q_N());
+    sg13g2_dfrbp_1 u_fa2_c (.CLK(clk), .RESET_B(rst_n), .D(fa2_d[2]), .Q(fa2_in[2]), .Q_N());
+
+    rosum_fa_2 u_fa2 (.A(fa2_in[0]), .B(fa2_in[1]), .C(fa2_in[2]), .SUM(fa2_sum), .COUT(fa2_cout));
+
+    sg13g2_dfrbp_1 u_fa2_sum  (.CLK(clk), .RESET_B(rst_n), .D(fa2_sum), .Q(fa2_q[0]), .Q_N());
+    sg13g2_dfrbp_1 u_fa2_cout (.CLK(clk), .RESET_B(rst_n), .D(fa2_cout), .Q(fa2_q[1]), .Q_N());
 
 endmodule

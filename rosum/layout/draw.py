@@ -176,6 +176,9 @@ def _build(cell, rules):
     smallest = rules["Cnt.a"] + 2 * rules["Cnt.c"]
     for (row, index), value in sorted(cell.widths.items()):
         device = f"{row}mos of column {index}"
+        if cell.columns[index].fingers:
+            first, count = cell.columns[index].fingers
+            device = f"{row}mos of column {first}, a finger of {count}"
         room = limits[row][1] - limits[row][0]
         if value > room + 1e-9:
             cell.fail(device, f"{value:g} um does not fit, the template leaves {room:.2f} um")
@@ -244,6 +247,28 @@ def _devices(geometry, rules):
                 bottom, top = bands[row]
                 geometry.add("GatPoly", x - half_gate, bottom - endcap,
                              x + half_gate, top + endcap, column.nets[row])
+
+    # the fingers of a device joined in poly across the channel, clear of every
+    # diffusion: the NMOS gates along the lower lane and the PMOS gates along the
+    # upper one, or one join where both rows take the same net
+    # (a finger placed against the rail reaches its lane by a stub)
+    for column in columns:
+        if column.kind != "gate" or not column.fingers or column.fingers[0] != column.index:
+            continue
+        first, count = column.fingers
+        last = first + 2 * (count - 1)
+        joins = (("n", "poly_low"),) if column.nets["n"] == column.nets["p"] else \
+            (("n", "poly_low"), ("p", "poly_high"))
+        for row, level in joins:
+            y = geometry.levels[level]
+            net = column.nets[row]
+            geometry.add("GatPolyRoute", geometry.x[first] - half_gate, y - half_gate,
+                         geometry.x[last] + half_gate, y + half_gate, net)
+            for finger in range(first, last + 1, 2):
+                bottom, top = geometry.bands[(row, finger)]
+                edge = top if row == "n" else bottom
+                x = geometry.x[finger]
+                geometry.add("GatPolyRoute", x - half_gate, y, x + half_gate, edge, net)
 
     # diffusion contacts, left out where a node joins two devices and nothing else
     for column in columns:

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import importlib.util
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -14,6 +15,7 @@ STEP_Y = 0.005
 PLACES = ("channel", "rail")
 PACKS = ("center", "low", "high")
 CAPS = ("end", "side")
+FINGERED = re.compile(r"^(\w+)\*(\d+)$")     # a gate drawn as fingers, NET*COUNT
 
 # named heights, resolved against the rule table when the cell is drawn
 LEVELS = {"vss", "vdd", "bottom", "top", "poly_low", "poly_high"} | {f"t{k}" for k in range(1, 9)}
@@ -30,6 +32,7 @@ class Column:
     nets: dict                      # row -> net name
     break_before: bool = False
     extra_space: float = 0.0
+    fingers: tuple = None           # (first column, count) of a gate drawn as fingers
 
 
 @dataclass
@@ -132,9 +135,59 @@ def _tokens(text, row, fail):
     return text.split()
 
 
+def _expand(tokens, row, fail):
+    """Each gate written NET*k drawn as k fingers that share their diffusion.
+
+    L NET*2 R becomes L NET R NET L, and L NET*3 R becomes L NET R NET L NET R.
+    With an even count the device ends on L, so it must end its strip or
+    stand before a break. Returns the tokens and, for each drawn gate, the
+    finger count of its device and which finger it is.
+    """
+    out, groups, position, last = [], [], "diff", None
+    for index, token in enumerate(tokens):
+        if token == "|":
+            out.append(token)
+            position = "diff"
+            continue
+        if position == "diff":
+            if last is not None:
+                left, count = last
+                nxt = tokens[index + 1] if index + 1 < len(tokens) else "|"
+                if nxt != "|":
+                    fail(f"{row}mos strip", f"{count} fingers end on {left}, so the device must end "
+                                            f"its strip or stand before a break")
+                token, last = left, None
+            out.append(token)
+            position = "gate"
+            continue
+        match = FINGERED.match(token)
+        count = int(match.group(2)) if match else 1
+        if match and count < 2:
+            fail(f"{row}mos strip", f"{token}: a device is drawn as 2 or more fingers")
+        net = match.group(1) if match else token
+        if count > 1:
+            left = out[-1]
+            right = tokens[index + 1] if index + 1 < len(tokens) else None
+            if right is None or right == "|":
+                fail(f"{row}mos strip", f"{token} has no diffusion after it")
+            for finger in range(count):
+                if finger:
+                    out.append(right if finger % 2 else left)
+                out.append(net)
+                groups.append((count, finger))
+            if count % 2 == 0:
+                last = (left, count)
+        else:
+            out.append(net)
+            groups.append((1, 0))
+        position = "diff"
+    return out, groups
+
+
 def _columns(data, fail):
-    strips = {row: _tokens(data.get(key), key, fail)
-              for row, key in (("n", "nmos"), ("p", "pmos"))}
+    strips, groups = {}, {}
+    for row, key in (("n", "nmos"), ("p", "pmos")):
+        strips[row], groups[row] = _expand(_tokens(data.get(key), key, fail), row, fail)
     shape = {}
     for row, tokens in strips.items():
         marks, count, position = [], 0, "diff"
@@ -153,6 +206,9 @@ def _columns(data, fail):
     if shape["n"] != shape["p"]:
         fail("strips", f"nmos and pmos differ in length or breaks (devices overlap): "
                        f"{shape['n']} against {shape['p']}")
+    for ordinal, (n_group, p_group) in enumerate(zip(groups["n"], groups["p"])):
+        if n_group[0] != p_group[0]:
+            fail("strips", f"gate {ordinal} has {n_group[0]} nmos and {p_group[0]} pmos fingers")
 
     columns, kind, broken = [], "diff", False
     plain = {row: [t for t in tokens if t != "|"] for row, tokens in strips.items()}
@@ -169,7 +225,19 @@ def _columns(data, fail):
         columns.append(Column(index, kind, nets, broken))
         kind = "gate" if kind == "diff" else "diff"
         broken = False
+    gates = [column for column in columns if column.kind == "gate"]
+    for column, (count, finger) in zip(gates, groups["n"]):
+        if count > 1:
+            column.fingers = (column.index - 2 * finger, count)
     return columns
+
+
+def _first_finger(label, columns, key, fail):
+    """Entries for a device of several fingers are keyed at its first finger."""
+    if isinstance(key, tuple) and columns[key[1]].fingers:
+        first = columns[key[1]].fingers[0]
+        if key[1] != first:
+            fail(label, f"is a later finger of the device at column {first}, keyed there")
 
 
 def _keyed(table, columns, kind, item, fail):
@@ -193,31 +261,36 @@ def _keyed(table, columns, kind, item, fail):
 
 def _widths(table, columns, fail):
     entries = _keyed(table, columns, "gate", "widths", fail)
-    for label, value in entries.values():
+    for key, (label, value) in entries.items():
         if not isinstance(value, (int, float)) or isinstance(value, bool) or value <= 0:
             fail(label, f"bad width {value!r}")
+        _first_finger(label, columns, key, fail)
     for row in ROWS:
         if row not in entries:
             fail("widths", f"default {row} width missing")
+    # a device of several fingers is given its whole width, shared by its fingers
     widths = {}
     for column in columns:
         if column.kind == "gate":
+            first, count = column.fingers or (column.index, 1)
             for row in ROWS:
-                widths[(row, column.index)] = float(entries.get((row, column.index), entries[row])[1])
+                widths[(row, column.index)] = float(entries.get((row, first), entries[row])[1]) / count
     return widths
 
 
 def _places(table, columns, fail):
     entries = _keyed(table, columns, "gate", "place", fail)
-    for label, value in entries.values():
+    for key, (label, value) in entries.items():
         if value not in PLACES:
             fail(label, f"must be one of {', '.join(PLACES)}, not {value!r}")
+        _first_finger(label, columns, key, fail)
     places = {}
     for column in columns:
         if column.kind == "gate":
+            first = column.fingers[0] if column.fingers else column.index
             for row in ROWS:
                 default = entries.get(row, (None, "channel"))
-                places[(row, column.index)] = entries.get((row, column.index), default)[1]
+                places[(row, column.index)] = entries.get((row, first), default)[1]
     return places
 
 

@@ -4,7 +4,7 @@
 
 rosum is a library of standard cells for IHP SG13G2 that abut and route with sg13g2_stdcell. It uses the same 3.78 um template and 0.48 um site, with rails and pins on Metal1. The central cells are the low-cost approximate full adders LCAFA1 to LCAFA4 of "Design of Low-Cost Approximate CMOS Full Adders" (Yan et al., ISCAS 2023), in which transmission gates are steered by the carry input and its complement. Exact full adders, an XOR, a half adder and a majority cell are placed beside them, so that an exact bit can be replaced by an approximate one cell for cell.
 
-Every cell is generated in Python with klayout.db from one rule table (tech/sg13g2_rules.toml). No PCell and no kit cell is used. A finger may be as wide as the kit's own (PMOS 1.12 um with Activ from 2.06 to 3.18 um, NMOS 0.74 to 0.88 um), and the template leaves room for 1.24 um PMOS and 0.96 um NMOS. A wider finger stops the generator with a message that names the cell, the device and the room left. A source or drain that joins an output or a supply carries a column of contacts that fills it at the Cnt.a and Cnt.b pitch. An internal node may carry fewer, down to one, set by a count in the description's fill entry, so that Metal1 can pass over the rest of its diffusion. A count on an output or supply node, or one larger than the diffusion holds, stops the generator with a message that names the cell.
+Every cell is generated in Python with klayout.db from one rule table (tech/sg13g2_rules.toml). No PCell and no kit cell is used. A finger may be as wide as the kit's own (PMOS 1.12 um with Activ from 2.06 to 3.18 um, NMOS 0.74 to 0.88 um), and the template leaves room for 1.24 um PMOS and 0.96 um NMOS. A wider finger stops the generator with a message that names the cell, the device and the room left. A wider device is written NET*k at its gate in both strips and drawn as k fingers that share their source and drain, so that L NET*2 R becomes L NET R NET L. Its width entry, keyed at the first finger, is the whole device's, and each finger takes its share. The fingers' gates are joined in poly across the channel, on the lower lane where both rows take the same gate net and on both lanes where they differ, with a stub to any finger placed against the rail. A device of an even count ends on its first diffusion, so it must end its strip or stand before a break. A finger narrower than a contact (Cnt.a and two Cnt.c, 0.30 um), a width or place keyed at a later finger, or counts that differ between the rows stop the generator with a message that names the cell and the device. A source or drain that joins an output or a supply carries a column of contacts that fills it at the Cnt.a and Cnt.b pitch. An internal node may carry fewer, down to one, set by a count in the description's fill entry, so that Metal1 can pass over the rest of its diffusion. A count on an output or supply node, or one larger than the diffusion holds, stops the generator with a message that names the cell.
 
 ## 2. Set-up
 
@@ -42,7 +42,7 @@ The tools that the project needs are listed below.
 
 ## 5. Cells
 
-The cells built so far are listed below. Width and transistor count are printed by `python3 -m rosum.layout`, and the area is the figure CELL.area_um2 of the lvs check of `signoff run signoff/rosum.toml`, both from the runs of 2026-12-20 that produced the committed LEF. The width targets are 9 sites for rosum_xor2tg_1 and rosum_xnor2tg_1, 10 for rosum_maj3_1, 13 for rosum_ha_1 and rosum_lcafa3_1, 14 for rosum_lcafa2_1 and 18 for rosum_fa_1, and all seven are missed (signoff/pending).
+The cells built so far are listed below. Width and transistor count are printed by `python3 -m rosum.layout`, and the area is the figure CELL.area_um2 of the lvs check of `signoff run signoff/rosum.toml`, both from the runs of 2026-12-20 that produced the committed LEF. The width targets are 9 sites for rosum_xor2tg_1 and rosum_xnor2tg_1, 10 for rosum_maj3_1, 13 for rosum_ha_1 and rosum_lcafa3_1, 14 for rosum_lcafa2_1, 18 for rosum_fa_1 and 39 for rosum_fa_2. By the LEF, rosum_fa_2 meets its target and the other seven miss theirs (signoff/pending).
 
 | Cell | Function | Width (sites) | Width (um) | Area (um2) | Transistors | Paper's transistors |
 |---|---|---|---|---|---|---|
@@ -55,6 +55,7 @@ The cells built so far are listed below. Width and transistor count are printed 
 | rosum_maj3_1 | X = AB + BC + CA | 28 | 13.44 | 50.80 | 22 | none |
 | rosum_ha_1 | SUM = A ^ B, COUT = AB | 16 | 7.68 | 29.03 | 14 | none |
 | rosum_lcafa3_1 | SUM = (A ^ B) !C + C, COUT = C | 22 | 10.56 | 39.92 | 22 | 9 |
+| rosum_fa_2 | as rosum_fa_1, twice the drive | 37 | 17.76 | 67.13 | 34 | none |
 
 The sign-off spec check reads the area of a cell at its GDS bounding box, which takes in the NWell past the cell edges (23.18 um2 for rosum_xor2tg_1), so the width rows can't pass there at any width. `python3 -m rosum.area` stands in. It reads SIZE from each LEF abstract and prints every width row as met or missed, and tests/test_area.py holds the misses to the list in tests/cases/area_misses.toml.
 
@@ -72,6 +73,7 @@ The figures below are read from the committed Liberty files and, for sg13g2_xor2
 | rosum_maj3_1 | typ_1p20V_25C | 335.9 | 112.7 | 17.4 to 35.2 | 285 | A 3.9, B 4.1, C 2.5 |
 | rosum_ha_1 | typ_1p20V_25C | 240.8 | 112.2 | 14.8 to 15.7 | 240 | A 4.0, B 4.1 |
 | rosum_lcafa3_1 | typ_1p20V_25C | 268.6 | 203.8 | 12.7 to 27.5 | 356 | A 4.1, B 4.0, C 6.6 |
+| rosum_fa_2 | typ_1p20V_25C | 375.1 | 81.6 | 25.6 to 75.0 | 598 | A 3.9, B 4.1, C 2.4 |
 | rosum_xor2tg_1 | slow_1p08V_125C | 309.5 | 344.1 | 7.7 to 18.7 | 1549 | A 3.3, B 4.7 |
 | rosum_lcafa1_1 | slow_1p08V_125C | 451.2 | 350.9 | 15.2 to 28.4 | 2750 | A 3.8, B 4.0, C 2.6 |
 | sg13g2_xor2_1 | slow_1p08V_125C | 362.1 | 338.6 | 6.8 to 12.5 | 862 | A 5.3, B 4.8 |
@@ -82,8 +84,9 @@ The figures below are read from the committed Liberty files and, for sg13g2_xor2
 | rosum_maj3_1 | slow_1p08V_125C | 530.5 | 175.9 | 14.3 to 28.6 | 1690 | A 3.8, B 4.0, C 2.4 |
 | rosum_ha_1 | slow_1p08V_125C | 364.3 | 174.9 | 12.2 to 12.9 | 1365 | A 3.8, B 4.0 |
 | rosum_lcafa3_1 | slow_1p08V_125C | 415.9 | 319.0 | 10.1 to 22.6 | 2086 | A 3.9, B 3.9, C 6.4 |
+| rosum_fa_2 | slow_1p08V_125C | 579.9 | 127.9 | 20.6 to 60.6 | 3479 | A 3.8, B 4.0, C 2.3 |
 
-The rosum_lcafa1_1, rosum_lcafa2_1, rosum_lcafa3_1, rosum_lcafa4_1, rosum_fa_1, rosum_xnor2tg_1, rosum_maj3_1 and rosum_ha_1 figures were read from the Liberty files characterised on 2026-12-20, which the committed ones equal. Its worst delay is that of B to SUM with A and C low, where the XNOR's series PMOS pair pulls X up through the transmission gate.
+The rosum_lcafa1_1, rosum_lcafa2_1, rosum_lcafa3_1, rosum_lcafa4_1, rosum_fa_1, rosum_fa_2, rosum_xnor2tg_1, rosum_maj3_1 and rosum_ha_1 figures were read from the Liberty files characterised on 2026-12-20, which the committed ones equal. Its worst delay is that of B to SUM with A and C low, where the XNOR's series PMOS pair pulls X up through the transmission gate.
 
 rosum_xor2tg_1 passes A through two inverters (An, Ab) and B through one (Bn). One transmission gate passes An while B is high and the other passes Ab while B is low, so every input pin reaches gates only and X is driven through one transmission gate from a static inverter. The transmission gates and the A and An inverters have the widths of sg13g2_inv_1 (NMOS 0.74 um, PMOS 1.12 um). The B inverter drives only the four gates of the pair and is 0.55 um and 0.84 um.
 
@@ -100,6 +103,8 @@ rosum_lcafa1_1 has the function of rosum_lcafa4_1 with a circuit of its own, two
 rosum_fa_1 is the exact adder, two selections steered by the XOR of A and B as the plan proposes, each followed by an inverter. The XNOR of rosum_lcafa4_1 gives XN = XNOR(A, B) and, inside it, M = NAND(A, B), and two inverters give X, one for each pair of transmission gates. One pair forms SUMN = X ? Cb : Cn and the other COUTN = X ? Cn : M, where Cn comes from the C inverter, Cb from an inverter after it, and M equals !A wherever A equals B. SUM and COUT are inverters of SUMN and COUTN with the widths of sg13g2_inv_1, the COUT one drawn as two fingers of 0.37 um and 0.56 um. No output is driven through a transmission gate, so no stage that drives one output feeds the other (rule 6 of "rosum architecture", Section 2.2, and DR-8). It has 32 transistors against the plan's estimate of 24 to 28: the XNOR (10), the two X inverters (4), the C and Cb inverters (4), the four gates (8) and the output inverters (6, counting both fingers). The M-gated NMOS of the XNOR is 0.74 um and the X inverters are 0.42 um and 0.64 um, which took the worst delay at the typical corner from 397.5 ps to 381.0 ps between the two characterisation runs of 2026-12-20, by a lighter XN. Every other internal device is 0.55 um and 0.84 um.
 
 The XNOR stands at the left end of rosum_fa_1 and the SUM inverter at the right end, so that no wire crosses either. Every stage between them is small enough for poly to pass above its PMOS and below its NMOS, which is why the COUT inverter is drawn as two fingers. XN leaves the XNOR along the top poly lane and M along the bottom one, both over the COUT inverter, and XN then runs as one zigzag of poly through both pairs and the gates of both X inverters. Each X inverter reaches the far gate of its pair along the bottom poly lane, Cn runs along the top poly lane from the Cb inverter to the COUT pair, and COUTN and SUMN leave their pairs along the bottom Metal1 lane. The cell is 36 sites wide against the target of 18. The four gaps where wires change lanes are 2.5 um wider than plain diffusion breaks, about 5 sites, the C and COUT pin bars beside supply straps take about 1 site more, and the cell has six diffusion breaks in all.
+
+rosum_fa_2 is rosum_fa_1 with output stages of twice the drive, the first cell whose devices the generator draws as fingers (Section 1). The SUM inverter at the right edge is SUMN*2, two fingers of 0.74 um and 1.12 um, twice sg13g2_inv_1. The COUT inverter is COUTN*2 in the place of rosum_fa_1's, but its fingers are 0.70 um and 1.00 um, 1.40 um and 2.00 um in all against the 1.48 um and 2.24 um asked for: XN crosses above it and M below it in poly, and a wider finger's gate end would come within Gat.b of those lanes. Every other device is as in rosum_fa_1. The drive bench (Section 6) gave a worst delay at 46.8 fF of 1.068 times rosum_fa_1's at 23.4 fF at the typical corner and 1.070 at the slow corner in the local sign-off run of 2026-12-20, within the 1.1 asked for, so the internal stages were not resized. It has 34 transistors, two more than rosum_fa_1 for the second SUM finger, and is 37 sites wide, one more than rosum_fa_1 and 2 under its target of 39.
 
 The kit mappings that set the targets are set beside rosum_fa_1, rosum_xnor2tg_1, rosum_maj3_1, rosum_ha_1 and rosum_lcafa3_1 in the table below: sg13g2_a21o_1, sg13g2_and2_1 and two sg13g2_xor2_1 for the full adder, sg13g2_xnor2_1 for XNOR2, two sg13g2_nand2_1 with sg13g2_o21ai_1 for MAJ3, sg13g2_xor2_1 with sg13g2_and2_1 for the half adder, and sg13g2_xnor2_1 with sg13g2_nand2b_1 for LCAFA3, whose COUT is C on a wire. blocks/kit_mapping holds each cell and its mapping as netlists, and `sta -no_init -exit blocks/kit_mapping/delay.tcl` reads them at the datasheet point of the typical corner, the rosum cells from the committed Liberty and the mappings from the kit's. The delays are those of that run on 2026-12-20, the worst over every input edge to every output. A mapping's energy is the sum of its cells' ranges read from the kit's Liberty as in the table above, so each event is booked with every cell switching. The two Liberty files come from different characterisers, and ours reads kit cells 2 to 13 % faster than the kit's Liberty (Section 6), so the comparison by one characteriser is left to the datasheet that signoff/pending lists.
 
@@ -179,7 +184,9 @@ Every delay is 2 to 13 % below the kit's. The kit's input waveform and extractio
 
 The swing bench benches/swing.sp is generated by `python3 -m rosum.benches` from cells/library.toml. It drives every cell through all input vectors in Gray order, 2 ns apart with 96.6 ps edges, with 23.4 fF on every output, and samples each output 2 ns after each edge. For each output it prints the highest low level and the lowest high level as shares of VDD, and the specification rows in signoff/rosum.toml hold them at most 0.05 and at least 0.95 at both corners. In the `signoff run --only spec` of 2026-12-19, X of rosum_xor2tg_1 stayed within 2.7e-6 VDD of ground and 1e-5 VDD of the supply at the slow corner, the worse of the two.
 
-The load benches benches/loads_CELL.sp are generated by the same command, one for each cell with two outputs, with their specification rows in signoff/loads.toml, which signoff/rosum.toml includes. For every input edge that switches one output, in every state of the other inputs, the bench drives the cell at the datasheet slew with that output at 23.4 fF, once with the other output at 1 fF and once at 300 fF, in two instances fed by the same sources. It prints the change of the delay divided by its allowance, the larger of 2 ps and 5 % of the delay at 1 fF, and each row holds that figure at most 1 at both corners. Each edge comes 4 ns after the other inputs take their state and 4 ns before the next state, and the largest time step is 20 ps, which moved no figure of rosum_ha_1 by more than 0.01 against 5 ps in a run on 2026-12-20. tests/test_benches.py runs the bench in ngspice on two stand-ins built from sg13g2_inv_1: with one inverter driving Y and also the inverter of Z, Z's figures were 132 and 172 for its rising and falling edges, and with each output from a stage of its own every figure was below 0.001. In the local sign-off run of 2026-12-20 on the cells as now drawn, the largest figure was 0.15 for rosum_fa_1, 0.56 for rosum_ha_1, 0.48 for rosum_lcafa1_1, 0.0064 for rosum_lcafa2_1 and 0.0067 for rosum_lcafa4_1, so every row passed. The first drawings of rosum_lcafa2_1 and rosum_lcafa4_1 missed on C falling to COUT, by up to 1.14 times the allowance in the CI run of 7f12cc4, because the C inverter that drove their COUT inverter also steered the transmission gates that drive SUM: with 300 fF on SUM, the gate capacitance of that pair stays large while SUM moves slowly. Each cell now has a Cn2 inverter of its own for COUT, which took the delay from C to COUT, over its states and both edges, from 148 to 163 ps to 132 to 140 ps at the datasheet point of the typical corner (the specify blocks of verilog/rosum.v before and after) and the input capacitance of C from 4.9 to 7.1 fF on rosum_lcafa2_1 and from 5.0 to 7.2 fF on rosum_lcafa4_1.
+The load benches benches/loads_CELL.sp are generated by the same command, one for each cell with two outputs, with their specification rows in signoff/loads.toml, which signoff/rosum.toml includes. For every input edge that switches one output, in every state of the other inputs, the bench drives the cell at the datasheet slew with that output at 23.4 fF, once with the other output at 1 fF and once at 300 fF, in two instances fed by the same sources. It prints the change of the delay divided by its allowance, the larger of 2 ps and 5 % of the delay at 1 fF, and each row holds that figure at most 1 at both corners. Each edge comes 4 ns after the other inputs take their state and 4 ns before the next state, and the largest time step is 20 ps, which moved no figure of rosum_ha_1 by more than 0.01 against 5 ps in a run on 2026-12-20. tests/test_benches.py runs the bench in ngspice on two stand-ins built from sg13g2_inv_1: with one inverter driving Y and also the inverter of Z, Z's figures were 132 and 172 for its rising and falling edges, and with each output from a stage of its own every figure was below 0.001. In the local sign-off run of 2026-12-20 on the cells as now drawn, the largest figure was 0.15 for rosum_fa_1, 0.56 for rosum_ha_1, 0.48 for rosum_lcafa1_1, 0.0064 for rosum_lcafa2_1 and 0.0067 for rosum_lcafa4_1, so every row passed. In the later local run with rosum_lcafa3_1 and rosum_fa_2, their largest figures were 0.0044 and 0.24. The first drawings of rosum_lcafa2_1 and rosum_lcafa4_1 missed on C falling to COUT, by up to 1.14 times the allowance in the CI run of 7f12cc4, because the C inverter that drove their COUT inverter also steered the transmission gates that drive SUM: with 300 fF on SUM, the gate capacitance of that pair stays large while SUM moves slowly. Each cell now has a Cn2 inverter of its own for COUT, which took the delay from C to COUT, over its states and both edges, from 148 to 163 ps to 132 to 140 ps at the datasheet point of the typical corner (the specify blocks of verilog/rosum.v before and after) and the input capacitance of C from 4.9 to 7.1 fF on rosum_lcafa2_1 and from 5.0 to 7.2 fF on rosum_lcafa4_1.
+
+The drive benches benches/drive_CELL.sp are generated by the same command, one for each cell whose name ends in a drive above 1 (rosum_fa_2 so far), with their rows in signoff/drive.toml, which signoff/rosum.toml includes. Each drives the cell and its drive-1 cell (rosum_fa_1) from the same sources through every input edge that switches an output, the cell with its drive times 23.4 fF on each output and the drive-1 cell with 23.4 fF. It prints the worst delay of each and their ratio, and the row holds the ratio at most 1.1 at both corners. A cell of a drive above 1 without its drive-1 cell, or with other pins or functions, stops the generator with a message. tests/test_benches.py runs the bench in ngspice at the typical corner on stand-ins built from sg13g2_inv_1: two inverters in parallel against one gave a ratio of 1.000, and one inverter named as drive 2 gave 1.560, which the test holds above 1.3.
 
 ## 7. Routed block
 
@@ -222,7 +229,7 @@ rosum/metrics.py enumerates LCAFA1 to LCAFA4 over their 8 input vectors against 
 | LCAFA4 | 0 | 2/8 | 2 | 2/16 | 2 | 0.500 |
 | FA | 0 | 0 | 0 | 0 | 0 | 0.000 |
 
-The paper's rows of Tables II and IV are kept in tests/fixtures/paper_tables.toml, and `python3 -m rosum.metrics --report doc/paper_comparison.rst` writes the comparison. The largest error distance by equation 1, with R = 2 Cout + Sum, is 2 for LCAFA2 and LCAFA3 against the 4 of Table IV, whose ED equals the count of wrong output bits. These two mismatches are listed with their reasons in tests/cases/paper_mismatches.toml, and tests/test_metrics.py fails when the mismatches found differ from that list. The sign-off fault metrics_swap_weights swaps the weights of Sum and Cout in a copy, which moves the largest distance of LCAFA1 and LCAFA4 to 1, and the comparison catches it. tests/test_simulate.py runs the Verilog model of each drawn adder in Icarus over the 8 vectors and compares it with the enumerator. It runs on every adder drawn so far (rosum_lcafa1_1, rosum_lcafa2_1, rosum_lcafa3_1, rosum_lcafa4_1 and rosum_fa_1) and on the stand-in models of tests/cases/verilog/lcafa_case.v, where a wrong model is caught. The same test also holds the model of rosum_lcafa2_1 to a second form of its sum, SUM = B ^ (A | C), written apart from the paper's equations.
+The paper's rows of Tables II and IV are kept in tests/fixtures/paper_tables.toml, and `python3 -m rosum.metrics --report doc/paper_comparison.rst` writes the comparison. The largest error distance by equation 1, with R = 2 Cout + Sum, is 2 for LCAFA2 and LCAFA3 against the 4 of Table IV, whose ED equals the count of wrong output bits. These two mismatches are listed with their reasons in tests/cases/paper_mismatches.toml, and tests/test_metrics.py fails when the mismatches found differ from that list. The sign-off fault metrics_swap_weights swaps the weights of Sum and Cout in a copy, which moves the largest distance of LCAFA1 and LCAFA4 to 1, and the comparison catches it. tests/test_simulate.py runs the Verilog model of each drawn adder in Icarus over the 8 vectors and compares it with the enumerator. It runs on every adder drawn so far, of every drive (rosum_lcafa1_1, rosum_lcafa2_1, rosum_lcafa3_1, rosum_lcafa4_1, rosum_fa_1 and rosum_fa_2) and on the stand-in models of tests/cases/verilog/lcafa_case.v, where a wrong model is caught. The same test also holds the model of rosum_lcafa2_1 to a second form of its sum, SUM = B ^ (A | C), written apart from the paper's equations.
 
 ## 9. Repository
 
@@ -234,7 +241,7 @@ The folders of the repository are listed below.
 | cells/ | library.toml, the layout description and the schematic of each cell |
 | rosum/ | the Python package (generator, LEF writer, characteriser, view writers, bench writer, error enumerator and area check) |
 | blocks/ | the allcells block (RTL, constraints, flow settings and routing tracks), and rosum cells with their kit mappings for OpenSTA |
-| benches/ | the generated swing bench and load benches |
+| benches/ | the generated swing bench, load benches and drive benches |
 | lef/ | committed LEF views, copies of the built ones |
 | lib/ | committed Liberty files, copies of the built ones |
 | verilog/ | the committed Verilog model with specify delays, a copy of the built one |
