@@ -4,15 +4,16 @@
 
 PYTHON ?= python3
 CONFIG := signoff/rosum.toml
-KIT_CELLS := sg13g2_inv_1 sg13g2_xor2_1 sg13g2_and2_1
+KIT_CELLS := sg13g2_inv_1 sg13g2_xor2_1 sg13g2_and2_1 sg13g2_xnor2_1 sg13g2_a21oi_1 sg13g2_mux2_1 \
+             sg13g2_nor2_1 sg13g2_nand2_1 sg13g2_o21ai_1 sg13g2_nand2b_1 sg13g2_a22oi_1 sg13g2_nand3_1
 BLOCK     := build/blocks/allcells
 FLOW_LOG  := $(BLOCK)/flow.txt
 
-.PHONY: all cells block kit test clean
+.PHONY: all cells block kit datasheet test clean
 
 # ---- views ------------------------------------------------------------------
 
-all: cells block
+all: cells block datasheet
 
 cells:
 	$(PYTHON) -m rosum.layout
@@ -42,11 +43,20 @@ block: cells
 kit:
 	for cell in $(KIT_CELLS); do signoff extract $(CONFIG) $$cell || exit 1; done
 
+# ---- datasheet --------------------------------------------------------------
+# The kit cells are characterised at the datasheet slew over the 7 loads, and
+# the rosum cells read from the committed Liberty, which DATASHEET_RUN names.
+
+DATASHEET_RUN := the make run of 2026-12-20 whose Liberty files are committed
+
+datasheet: kit
+	$(PYTHON) -m rosum.datasheet --run "$(DATASHEET_RUN)"
+
 # ---- tests and sign-off -----------------------------------------------------
 # Every step runs even when one before it fails, and the pending list is printed
 # before the exit status is passed on.
 
-test: all kit
+test: all kit datasheet
 	status=0; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	$(PYTHON) -m rosum.char.second || status=1; \

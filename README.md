@@ -13,7 +13,7 @@ The whole set-up is two commands, run from the repository's root with PDK_ROOT p
     make
     make test
 
-`make` generates the GDS and LEF of every cell in build/, writes the extracted netlists, characterises the cells and places and routes the allcells block. FLOW_HOME must point at the OpenROAD flow scripts. `make test` rebuilds these, runs the pytest tests, the second simulation of the characteriser and the whole sign-off, and prints signoff/pending. `make clean` removes build/.
+`make` generates the GDS and LEF of every cell in build/, writes the extracted netlists, characterises the cells, places and routes the allcells block and writes the datasheet in build/doc. FLOW_HOME must point at the OpenROAD flow scripts. `make test` rebuilds these, runs the pytest tests, the second simulation of the characteriser and the whole sign-off, and prints signoff/pending. `make clean` removes build/.
 
 ## 3. Sign-off
 
@@ -38,6 +38,7 @@ The tools that the project needs are listed below.
 | IHP SG13G2 kit under PDK_ROOT | rules, device models and sg13g2_stdcell |
 | OpenROAD flow scripts under FLOW_HOME, with OpenROAD and Yosys | the routed block |
 | Icarus Verilog | Verilog models against the error enumerator |
+| matplotlib (PyPI) | the datasheet's plots |
 | signoff | extraction and sign-off |
 
 ## 5. Cells
@@ -106,7 +107,7 @@ The XNOR stands at the left end of rosum_fa_1 and the SUM inverter at the right 
 
 rosum_fa_2 is rosum_fa_1 with output stages of twice the drive, the first cell whose devices the generator draws as fingers (Section 1). The SUM inverter at the right edge is SUMN*2, two fingers of 0.74 um and 1.12 um, twice sg13g2_inv_1. The COUT inverter is COUTN*2 in the place of rosum_fa_1's, but its fingers are 0.70 um and 1.00 um, 1.40 um and 2.00 um in all against the 1.48 um and 2.24 um asked for: XN crosses above it and M below it in poly, and a wider finger's gate end would come within Gat.b of those lanes. Every other device is as in rosum_fa_1. The drive bench (Section 6) gave a worst delay at 46.8 fF of 1.068 times rosum_fa_1's at 23.4 fF at the typical corner and 1.070 at the slow corner in the local sign-off run of 2026-12-20, within the 1.1 asked for, so the internal stages were not resized. It has 34 transistors, two more than rosum_fa_1 for the second SUM finger, and is 37 sites wide, one more than rosum_fa_1 and 2 under its target of 39.
 
-The kit mappings that set the targets are set beside rosum_fa_1, rosum_xnor2tg_1, rosum_maj3_1, rosum_ha_1 and rosum_lcafa3_1 in the table below: sg13g2_a21o_1, sg13g2_and2_1 and two sg13g2_xor2_1 for the full adder, sg13g2_xnor2_1 for XNOR2, two sg13g2_nand2_1 with sg13g2_o21ai_1 for MAJ3, sg13g2_xor2_1 with sg13g2_and2_1 for the half adder, and sg13g2_xnor2_1 with sg13g2_nand2b_1 for LCAFA3, whose COUT is C on a wire. blocks/kit_mapping holds each cell and its mapping as netlists, and `sta -no_init -exit blocks/kit_mapping/delay.tcl` reads them at the datasheet point of the typical corner, the rosum cells from the committed Liberty and the mappings from the kit's. The delays are those of that run on 2026-12-20, the worst over every input edge to every output. A mapping's energy is the sum of its cells' ranges read from the kit's Liberty as in the table above, so each event is booked with every cell switching. The two Liberty files come from different characterisers, and ours reads kit cells 2 to 13 % faster than the kit's Liberty (Section 6), so the comparison by one characteriser is left to the datasheet that signoff/pending lists.
+The kit mappings that set the targets are set beside rosum_fa_1, rosum_xnor2tg_1, rosum_maj3_1, rosum_ha_1 and rosum_lcafa3_1 in the table below: sg13g2_a21o_1, sg13g2_and2_1 and two sg13g2_xor2_1 for the full adder, sg13g2_xnor2_1 for XNOR2, two sg13g2_nand2_1 with sg13g2_o21ai_1 for MAJ3, sg13g2_xor2_1 with sg13g2_and2_1 for the half adder, and sg13g2_xnor2_1 with sg13g2_nand2b_1 for LCAFA3, whose COUT is C on a wire. blocks/kit_mapping holds each cell and its mapping as netlists, and `sta -no_init -exit blocks/kit_mapping/delay.tcl` reads them at the datasheet point of the typical corner, the rosum cells from the committed Liberty and the mappings from the kit's. The delays are those of that run on 2026-12-20, the worst over every input edge to every output. A mapping's energy is the sum of its cells' ranges read from the kit's Liberty as in the table above, so each event is booked with every cell switching. The two Liberty files come from different characterisers, and ours reads kit cells 2 to 13 % faster than the kit's Liberty (Section 6), so the comparison by one characteriser is the one of doc/datasheet.rst, below.
 
 | Design | Width (sites) | Area (um2) | Transistors | Worst delay (ps) | Energy (fJ) |
 |---|---|---|---|---|---|
@@ -130,6 +131,8 @@ rosum_maj3_1 computes X = AB + BC + CA as the COUT half of rosum_fa_1. The XNOR 
 rosum_ha_1 is the XNOR of rosum_lcafa1_1 between two inverters with the widths of sg13g2_inv_1: SUM inverts XN at the right edge, and COUT inverts M, the NAND output inside the XNOR, at the left edge. Each output has a stage of its own, so no load on one output reaches the other (rule 6), and the cell uses no transmission gate. It has 14 transistors, is 16 sites wide against the target of 13, the width of its kit mapping, and is as fast as the mapping in the run above. The COUT inverter stands behind a diffusion break, and the COUT, A, B and SUM pin bars each need a Metal2 track clear of the contacts beside them.
 
 rosum_lcafa3_1 computes SUM = (A ^ B) !C + C, which is (A ^ B) + C, and COUT = C (LCAFA3 of "Design of Low-Cost Approximate CMOS Full Adders", Section III.A). Its transmission gates are steered by C and Cn as in the paper: one passes VDD while C is high and the other passes X = A ^ B while C is low. The paper's cell has 9 transistors and passes C itself to SUM through its gate. Under the circuit rules every data node comes from a static stage and no input pin reaches a source or drain, so the cell is that of rosum_lcafa4_1 with VDD in place of XN as the data of the C-high gate: the XNOR (10), the X inverter (2), the two gates (4), the C inverter (2), and the Cn2 and COUT inverters (4) that give COUT a stage of its own (DR-8) make the 22. The layout is that of rosum_lcafa4_1 too, with the NMOS of the C-high gate joined to VDD by a strap up to the PMOS supply column, and XN running only from the XNOR to the X inverter through the channel. It is 22 sites wide against the target of 13, the width of its kit mapping, and as fast as the mapping in the run above (268.6 ps against 268.1 ps), and signoff/pending keeps the width miss.
+
+doc/datasheet.rst, generated by `python3 -m rosum.datasheet` (`make datasheet`), sets every cell beside sg13g2_xor2_1, sg13g2_xnor2_1, sg13g2_a21oi_1 and sg13g2_mux2_1 and beside the kit mapping of its function, with one section a cell: its function, its pins and their capacitance, width, area and transistor count (and the paper's count for the LCAFA cells), a table at both corners and a plot. The kit mappings are those of Yosys and ABC on the kit's typical Liberty, written to blocks/kit_mapping/abc_mapping.v by `bash blocks/kit_mapping/abc.sh` from blocks/kit_mapping/functions.v, and the generator checks each against its cell's function on every input vector. The rosum figures come from the committed Liberty files. The twelve kit cells that the comparison needs are extracted by `signoff extract` (`make kit`) and characterised by the project's own characteriser at the datasheet slew over the 7 loads of the grid, at both corners, in the generator's own run, so both sides come from one method. The kit's Liberty delay stands in a column of its own. A mapping's delay is the sum of its cells' worst delays along its worst path, each read at the load on its output (the input capacitance of the cells it drives, and 23.4 fF on an output pin), and its energy, leakage and area are sums over its cells. Read by the kit's Liberty, this sum gives 272.9 ps for the MAJ3 mapping at the typical corner, against the 270.8 ps that OpenSTA gives on the same Liberty in the table above. Each section has an SVG plot in doc/datasheet/ of the worst delay against load at the datasheet slew for the cell and for its mapping at the typical corner, written by matplotlib with a fixed hash salt and no date. Sign-off's rebuilt check holds doc/datasheet.rst and the plots equal to those that `make` rebuilds in build/doc, and tests/test_datasheet.py holds one figure to a value read by opening the Liberty file (A to X of rosum_xor2tg_1 when B is low, 204.8 ps), the worst-delay and worst-path picks to unequal cases in both orders, a wrong mapping, and missing and garbled Liberty, LEF and mapping files. By our characteriser, the kit mappings are faster than the rosum cells for MAJ3 (252.5 ps against 335.9 ps) and LCAFA2 (288.1 ps against 376.9 ps), level for LCAFA3, XNOR2 and HA, and slower for LCAFA1 and LCAFA4 (322.3 ps), XOR2 (232.7 ps against 204.8 ps) and FA (506.1 ps against 381.0 ps), in the run of `make datasheet` on 2026-12-20 whose files are committed.
 
 doc/lcafa1_lcafa4.rst, generated by `python3 -m rosum.compare`, sets rosum_lcafa1_1 and rosum_lcafa4_1 beside each other and beside the kit mapping of the same function (two sg13g2_xnor2_1), at both corners. Its cell figures come from the committed Liberty files and its mapping figures from OpenSTA on the kit's Liberty, and tests/test_compare.py holds the OpenSTA delay of one stage to the kit's table entry. In the report of 2026-12-20, rosum_lcafa1_1 is the faster from every input to SUM (290.6 ps against 387.2 ps from the slower of A and B at the typical corner), and rosum_lcafa4_1 is 2 sites narrower, takes less switching energy and leaks less. The kit mapping is faster from C to SUM than either (216.2 ps), at 16 sites, because it needs no stage for COUT and no inverter for the complement of the selection.
 
