@@ -47,7 +47,7 @@ kit:
 # The kit cells are characterised at the datasheet slew over the 7 loads, and
 # the rosum cells read from the committed Liberty, which DATASHEET_RUN names.
 
-DATASHEET_RUN := the make run of 2026-12-20 whose Liberty files are committed
+DATASHEET_RUN := the characterisation run of 2026-12-20 with a timing group for each side state, whose Liberty files are committed
 
 datasheet: kit
 	$(PYTHON) -m rosum.datasheet --run "$(DATASHEET_RUN)"

@@ -17,7 +17,7 @@ case could be shown. Each finding names the test or run that must cover it.
 The library so far contains the rule table, the layout generator,
 rosum_xor2tg_1, rosum_lcafa1_1, rosum_lcafa2_1, rosum_lcafa4_1, the
 characteriser and the routed block allcells. The covering runs of DR-3, DR-5, DR-7, DR-9, DR-10,
-DR-13 and DR-14 exist and run in CI, and so does the allcells half of DR-4.
+DR-13, DR-14 and DR-21 exist and run in CI, and so does the allcells half of DR-4.
 Every other finding stays on the pending list until its test runs and
 passes.
 
@@ -301,3 +301,26 @@ contact on an internal node adds at most about 25 ohm, under 0.8 % of the load
 slope of the output of rosum_xor2tg_1, that a gate contact on the channel track
 at y = 1.68 keeps 0.30 um from the PMOS Activ against the 0.14 um that Cnt.e
 requires, and that the change eases no requirement of the specification.
+
+5. Cases found in the library
+=============================
+
+The case below was found in the characterised library, not in the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 7 27 16 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Test exists
+   * - DR-21
+     - Multi-state groups took the state slowest at 96.6 ps, so rosum_lcafa1_1
+       B to SUM read 31 % fast at 2.5074 ns.
+     - high
+     - One timing group for each side state.
+     - The state benches in sign-off
+     - Yes

@@ -14,7 +14,7 @@ from rosum.char.logic import (CharError, Expression, cell_logic, load_library, v
                               when_text)
 from rosum.char.measure import MeasureError, crossing, measure_edge, measure_silent, read_wave
 from rosum.char.netlist import check_ports, subckt_ports
-from rosum.char.run import choose_states, probe_tasks, slowest
+from rosum.char.run import probe_tasks
 from rosum.char.second import DELAY_LIMIT, RATIO_LIMIT, Row, compare, kit_delays
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -227,46 +227,6 @@ def test_edge_input_off_rail(input_rising, output_rising):
     wave["v(a)"][-1] = 0.99 * VDD if input_rising else 0.01 * VDD
     with pytest.raises(MeasureError, match="^a ends at .* not at its rail"):
         measure(wave, input_rising, output_rising)
-
-
-# ---- slowest state ----------------------------------------------------------
-
-@pytest.mark.parametrize("delays, index", [([1, 2], 1), ([2, 1], 0), ([2, 2], 0), ([1, 3, 3], 1), ([5], 0)])
-def test_slowest(delays, index):
-    assert slowest(delays) == index
-
-
-def test_slowest_empty():
-    with pytest.raises(CharError, match="no state to choose from"):
-        slowest([])
-
-
-def probe(rise, fall):
-    return {"rise": rise, "fall": fall}
-
-
-def test_states_agree():
-    fast, slow = probe((1.0, 2.0), (1.5, 2.5)), probe((1.2, 2.4), (1.6, 2.6))
-    assert choose_states([fast, slow]) == [{"states": [0, 1], "rise": 1, "fall": 1}]
-    assert choose_states([slow, fast]) == [{"states": [0, 1], "rise": 0, "fall": 0}]
-
-
-def test_states_agree_per_edge():
-    first, second = probe((1.0, 2.0), (1.6, 2.6)), probe((1.2, 2.4), (1.5, 2.5))
-    assert choose_states([first, second]) == [{"states": [0, 1], "rise": 1, "fall": 0}]
-
-
-SPLIT = [{"states": [0], "rise": 0, "fall": 0}, {"states": [1], "rise": 1, "fall": 1}]
-
-
-# State 0 is slower at the smallest load and state 1 at the largest.
-@pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_states_split(edge):
-    other = "fall" if edge == "rise" else "rise"
-    first = {edge: (1.2, 2.0), other: (1.0, 2.0)}
-    second = {edge: (1.0, 2.4), other: (1.0, 2.0)}
-    assert choose_states([first, second]) == SPLIT
-    assert choose_states([second, first]) == SPLIT
 
 
 # ---- extracted netlists -----------------------------------------------------

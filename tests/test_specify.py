@@ -56,10 +56,15 @@ def test_swapped_pair_fails(text, library):
     assert len(problems) == 1 and "specify gives" in problems[0]
 
 
+def first_two(text):
+    """The first two A => X paths, two side states of one arc of rosum_maj3_1."""
+    matches = list(PATH_LINE.finditer(text))
+    assert len(matches) >= 2
+    return matches[0].group(0), matches[1].group(0)
+
+
 def test_wrong_state_fails(text, library):
-    lines = PATH_LINE.findall(text)
-    assert len(lines) == 2
-    first, second = (match.group(0) for match in PATH_LINE.finditer(text))
+    first, second = first_two(text)
     condition_first = PATH_LINE.match(first).group("condition")
     condition_second = PATH_LINE.match(second).group("condition")
     exchanged = (text.replace(first, "FIRST").replace(second, "SECOND")
@@ -70,7 +75,7 @@ def test_wrong_state_fails(text, library):
 
 
 def test_state_given_twice_fails(text, library):
-    first, second = (match.group(0) for match in PATH_LINE.finditer(text))
+    first, second = first_two(text)
     condition_first = PATH_LINE.match(first).group("condition")
     condition_second = PATH_LINE.match(second).group("condition")
     with pytest.raises(CharError, match="second path"):

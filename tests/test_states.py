@@ -2,15 +2,19 @@
 # test_states.py   covered side states against their Liberty tables
 # ----------------------------------------------------------------------------
 
+import os
 from pathlib import Path
 
 import pytest
 
 from rosum.benches import states_rows
 from rosum.char import libread, states
+from rosum.char.characterise import characterise
+from rosum.char.corners import load_corners
 from rosum.char.logic import load_library
-from rosum.char.states import (RUN_LOADS, Run, StatesError, covered_groups, deck, group_name, judge,
-                               liberty_tables, read_results, runs_of)
+from rosum.char.netlist import subckt_ports
+from rosum.char.states import (RUN_LOADS, SLEW, Run, StatesError, covered_groups, deck, group_name, judge,
+                               liberty_tables, read_results, runs_of, simulate)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "char"
@@ -329,3 +333,67 @@ def test_command_cell_without_covered_groups(environment, capsys):
 def test_command_missing_netlist(environment, capsys):
     assert command("rosum_case_mux") == 1
     assert "extracted netlist" in capsys.readouterr().err
+
+
+# ---- a real run against the characteriser -----------------------------------
+# The bench and the characteriser measure the same states with code of their
+# own, so each is a second simulation of the other at the slowest input edge.
+
+@pytest.fixture(scope="module")
+def mux2_runs(tmp_path_factory):
+    netlist = ROOT / "build" / "extracted" / "sg13g2_mux2_1.spice"
+    assert netlist.is_file(), f"{netlist} is missing: run `make kit`"
+    folder = tmp_path_factory.mktemp("mux2")
+    corner = load_corners(ROOT / "signoff" / "rosum.limits.toml", ["typ_1p20V_25C"])[0]
+    header = folder / "header.spice"
+    header.write_text("\n".join([
+        "* typ_1p20V_25C",
+        f".lib {os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt",
+        ".temp 25",
+        "",
+    ]))
+    mux2 = cell("sg13g2_mux2_1")
+    ports = subckt_ports(netlist, mux2.name)
+    bench = simulate(mux2, ports, runs_of(mux2), header, netlist, corner.vdd, folder / "bench")
+    result = characterise([mux2], [corner], {mux2.name: netlist}, folder / "char", 4, ((SLEW,), RUN_LOADS))
+    return mux2, bench, result[(mux2.name, corner.name)]
+
+
+def test_bench_against_characteriser(mux2_runs):
+    mux2, bench, result = mux2_runs
+    compared = 0
+    for arc in result.arcs:
+        side = tuple(sorted(arc.states[0].items()))
+        for edge in ("rise", "fall"):
+            for column, load in enumerate(RUN_LOADS):
+                run = next((run for run in bench if run.pin == arc.pin and tuple(sorted(run.side)) == side
+                            and run.output_rising == (edge == "rise") and run.load == load), None)
+                if run is None:
+                    continue
+                delay, transition = bench[run]
+                assert arc.tables[edge]["delay"][0][column] == pytest.approx(delay, rel=0.01)
+                assert arc.tables[edge]["transition"][0][column] == pytest.approx(transition, rel=0.01)
+                compared += 1
+    assert compared == 4 * 2 * 3
+
+
+def test_one_group_per_state_passes(mux2_runs):
+    mux2, bench, result = mux2_runs
+    for group in covered_groups(mux2):
+        for edge in ("rise", "fall"):
+            tables = []
+            for arc in result.arcs:
+                if arc.pin == group.pin and arc.states[0] in group.states:
+                    entries = {load: (arc.tables[edge]["delay"][0][column], arc.tables[edge]["transition"][0][column])
+                               for column, load in enumerate(RUN_LOADS)}
+                    tables.append(({frozenset(arc.states[0].items())}, entries))
+            simulated = {(frozenset(run.side), run.load): value for run, value in bench.items()
+                         if run.pin == group.pin and run.output_rising == (edge == "rise")}
+            assert all(figure < 1 for figure in judge(tables, simulated, "mux2"))
+
+
+def test_one_arc_per_state(mux2_runs):
+    mux2, _, result = mux2_runs
+    assert [(arc.pin, arc.states) for arc in result.arcs] == \
+        [(group.pin, [side]) for group in mux2.groups for side in group.states]
+    assert len(result.arcs) == 6

@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 from .corners import DATASHEET, LOADS, SLEWS
 from .logic import CharError
 from .netlist import check_ports, subckt_ports
-from .run import (Task, choose_states, probe_edge, probe_tasks, run_pool, silent_tasks, table_points)
+from .run import Task, probe_edge, probe_tasks, run_pool, silent_tasks, table_points
 
 
 @dataclass
@@ -15,9 +15,8 @@ class Arc:
     pin: str
     output: str
     sense: str
-    states: list                    # side states that the when covers
+    states: list                    # the one side state that the when names
     tables: dict                    # "rise"/"fall" -> {"delay", "transition", "energy"}, 2-D, ns and pJ
-    state: dict                     # "rise"/"fall" -> side state the table was run in
 
 
 @dataclass
@@ -57,7 +56,9 @@ def characterise(cells, corners, netlists, folder, jobs, grid=(SLEWS, LOADS)):
                            + silent_tasks(cell, corner, netlist, ports, folder / corner.name / cell.name, grid[0]))
     run_pool([task for _, tasks in probes.values() for task in tasks], jobs)
 
-    # ---- slowest states and table tasks
+    # ---- one table task for each side state and output edge
+    # A group's states can swap places as the slowest across the grid, so each
+    # state gets a timing group of its own rather than one state's tables.
     tables = []
     for key, (ports, tasks) in probes.items():
         result = results[key]
@@ -65,18 +66,12 @@ def characterise(cells, corners, netlists, folder, jobs, grid=(SLEWS, LOADS)):
         _probe_figures(result, tasks)
         _silent_figures(result, [task for task in tasks if task.kind == "silent"], grid[0])
         for group in cell.groups:
-            runs = [next(task for task in tasks if task.kind == "probe" and task.pin == group.pin
-                         and task.output == group.output and task.side == side)
-                    for side in group.states]
-            delays = [{edge: (probe_edge(run, edge == "rise", False).delay,
-                              probe_edge(run, edge == "rise", True).delay)
-                       for edge in ("rise", "fall")} for run in runs]
-            for entry in choose_states(delays):
-                arc = Arc(group.pin, group.output, group.sense,
-                          [group.states[index] for index in entry["states"]], {}, {})
+            for side in group.states:
+                run = next(task for task in tasks if task.kind == "probe" and task.pin == group.pin
+                           and task.output == group.output and task.side == side)
+                arc = Arc(group.pin, group.output, group.sense, [side], {})
                 result.arcs.append(arc)
                 for edge in ("rise", "fall"):
-                    run = runs[entry[edge]]
                     output_rising = edge == "rise"
                     input_rising = output_rising if group.sense == "positive_unate" else not output_rising
                     small = probe_edge(run, output_rising, False).transition
@@ -86,7 +81,6 @@ def characterise(cells, corners, netlists, folder, jobs, grid=(SLEWS, LOADS)):
                                 run.side, table_points(input_rising, output_rising, small, large, grid),
                                 folder / corner.name / cell.name / name, run.others)
                     tables.append((arc, edge, task))
-                    arc.state[edge] = run.side
     run_pool([task for _, _, task in tables], jobs)
 
     for arc, edge, task in tables:

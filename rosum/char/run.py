@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# run.py   tasks, worker pool and slowest side states
+# run.py   tasks, worker pool, probes and table points
 # ----------------------------------------------------------------------------
 
 import os
@@ -155,35 +155,6 @@ def probe_edge(task, output_rising, largest):
         if point.output_rising == output_rising and (point.load == LOADS[-1]) == largest:
             return edge
     raise CharError(f"{task.where}: no probe of that edge")
-
-
-# ---- slowest state ----------------------------------------------------------
-
-def slowest(delays):
-    """Index of the largest delay; the first one wins a tie."""
-    if not delays:
-        raise CharError("no state to choose from")
-    best = 0
-    for index, delay in enumerate(delays):
-        if delay > delays[best]:
-            best = index
-    return best
-
-
-def choose_states(probes):
-    """Split into one entry per state where the slowest state differs between the loads.
-
-    probes: one dict per state, with "rise" and "fall" each giving (delay at the smallest
-    load, delay at the largest load). Returns a list of {"states": [...], "rise": i, "fall": i}.
-    """
-    choice = {}
-    for edge in ("rise", "fall"):
-        small = slowest([probe[edge][0] for probe in probes])
-        large = slowest([probe[edge][1] for probe in probes])
-        if small != large:
-            return [{"states": [index], "rise": index, "fall": index} for index in range(len(probes))]
-        choice[edge] = small
-    return [{"states": list(range(len(probes))), **choice}]
 
 
 # ---- tables -----------------------------------------------------------------
