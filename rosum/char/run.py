@@ -65,14 +65,18 @@ def run_task(task):
     task.cpu = usage.ru_utime + usage.ru_stime
 
     text = (task.folder / "ngspice.log").read_text(errors="replace")
-    if process.returncode != 0:
-        raise CharError(f"{task.where}: ngspice exited {process.returncode} (see {task.folder}/ngspice.log)")
-    error = ERROR_LINE.search(text)
-    if error:
-        line = text[error.start():].splitlines()[0].strip()
-        raise CharError(f"{task.where}: ngspice: {line} (see {task.folder}/ngspice.log)")
+    check_log(text, process.returncode, task.where, task.folder / "ngspice.log")
     task.edges = read_points(task)
     return task
+
+
+def check_log(text, returncode, where, log, error=CharError):
+    """Raise on a non-zero exit or an error line in the output of a finished ngspice run."""
+    if returncode != 0:
+        raise error(f"{where}: ngspice exited {returncode} (see {log})")
+    found = ERROR_LINE.search(text)
+    if found:
+        raise error(f"{where}: ngspice: {text[found.start():].splitlines()[0].strip()} (see {log})")
 
 
 def read_points(task):

@@ -16,7 +16,7 @@ from .deck import MAX_STEPS, START, SUPPLY, Point, header, ramp, spiceinit
 from .logic import CharError, cell_logic, load_library, state_text
 from .measure import read_wave
 from .netlist import check_ports, subckt_ports
-from .run import ERROR_LINE, PROBE_STEP
+from .run import PROBE_STEP, check_log
 
 CORNER = "typ_1p20V_25C"
 SPACING = 2e-9                      # s from one input edge to the next
@@ -369,11 +369,7 @@ def simulate(cell, ports, netlist, corner, events, slew, loads, stop, folder):
         except FileNotFoundError:
             raise CharError("ngspice is not installed") from None
     text = log.read_text(errors="replace")
-    if process.returncode != 0:
-        raise CharError(f"{cell.name}: ngspice exited {process.returncode} (see {log})")
-    error = ERROR_LINE.search(text)
-    if error:
-        raise CharError(f"{cell.name}: ngspice: {text[error.start():].splitlines()[0].strip()} (see {log})")
+    check_log(text, process.returncode, cell.name, log)
     return read_wave(folder / WAVE, columns(cell))
 
 

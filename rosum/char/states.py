@@ -14,7 +14,7 @@ from .corners import DATASHEET, LOADS, SETTLED, SLEW_HIGH, SLEW_LOW, SLEWS, load
 from .deck import spiceinit
 from .logic import CharError, load_library
 from .netlist import check_ports, subckt_ports
-from .run import ERROR_LINE
+from .run import check_log
 from .sequence import check_library
 
 GENERATOR = "python3 -m rosum.char.states"
@@ -188,12 +188,7 @@ def simulate(cell, ports, runs, header, netlist, vdd, folder):
         raise StatesError("ngspice is not installed") from None
     text = process.stdout + process.stderr
     (folder / "states.log").write_text(text)
-    if process.returncode != 0:
-        raise StatesError(f"ngspice exited {process.returncode} (see {folder}/states.log)")
-    error = ERROR_LINE.search(text)
-    if error:
-        line = text[error.start():].splitlines()[0].strip()
-        raise StatesError(f"ngspice: {line} (see {folder}/states.log)")
+    check_log(text, process.returncode, cell.name, folder / "states.log", StatesError)
     return read_results(text, runs, vdd)
 
 
