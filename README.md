@@ -19,7 +19,7 @@ The whole set-up is two commands, run from the repository's root with PDK_ROOT p
 
 The project needs the `signoff` command installed on the machine. `make test` runs `signoff run signoff/rosum.toml`, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending, which is the one list of what is not met. `make test` passes on OPEN, but a release is cut only with SIGNOFF PASS and an empty list. SIGNOFF FAIL makes `make test` fail, as a failing pytest test does.
 
-CI runs `bash .ci/run` in a fresh clone. Its latest run, on 2026-12-20 on a machine of 8 cores in a clone of commit 5660dc3 with an empty HOME and the shared folder beside it, took 23 min 27 s, of which the allcells flow took 80 s. It ended SIGNOFF OPEN, with lock, lef, original, rebuilt, liberty, lvs, pex, drc, logic, arcs, routed, abutment and faults passing and spec open on the eight width rows that signoff/pending lists: seven targets missed, and rosum_fa_2's, which the LEF meets but the bounding-box figure of the spec check does not. The rebuilt check held the committed LEF, Liberty, Verilog, benches, load and drive rows, datasheet and plots equal to those that the run rebuilt. Goals was not applicable, because no goal has a bound. signoff/pending still lists every cell, fault, test and study of the specification that is not built, so no release is cut. The script installs pytest and matplotlib (and make or patch where they are missing), stops with a message that names any missing tool or kit, and then runs `make test`.
+CI runs `bash .ci/run` in a fresh clone. Its latest run, on 2026-12-20 on a machine of 8 cores in a clone of commit deafcfc with an empty HOME and the shared folder beside it, took 27 min 19 s, of which the allcells flow took 84 s. It ended SIGNOFF OPEN, with lock, lef, original, rebuilt, liberty, lvs, pex, drc, logic, arcs, routed, abutment and faults passing and spec open on the eight width rows that signoff/pending lists: seven targets missed, and rosum_fa_2's, which the LEF meets but the bounding-box figure of the spec check does not. Every other spec row passed, the state rows among them. pytest ran 428 tests, all passing. The rebuilt check held the committed LEF, Liberty, Verilog, benches, load, drive and state rows, datasheet and plots equal to those that the run rebuilt. Goals was not applicable, because no goal has a bound. signoff/pending still lists every cell, fault, test and study of the specification that is not built, so no release is cut. The script installs pytest and matplotlib (and make or patch where they are missing), stops with a message that names any missing tool or kit, and then runs `make test`.
 
 The faults check plants each fault of the specification in a copy of the project and holds the named check to failing on it. tests/faults/lcafa2_swap_ab.patch swaps pins A and B in the layout description of rosum_lcafa2_1, and tests/faults/lcafa2_swap_c.patch swaps the C and Cn gate nets of the transmission gate that passes X. Each has one entry that must fail lvs and one that must fail logic, and each entry rebuilds the GDS of that cell alone with `python3 -m rosum.layout rosum_lcafa2_1`, because `signoff extract` stops on the LVS mismatch. tests/faults/metrics_swap_weights.patch swaps the weights of Sum and Cout in the enumerator and must fail the paper comparison. All five were caught in the `signoff run --only faults` of 2026-12-20.
 
@@ -154,28 +154,28 @@ The run counts are listed below, as printed by `python3 -m rosum.char` in the CI
 
 | Cell | Corner | Timing groups | Tasks | Transients | CPU seconds |
 |---|---|---|---|---|---|
-| rosum_xor2tg_1 | typ_1p20V_25C | 4 | 12 | 408 | 39.1 |
-| rosum_xor2tg_1 | slow_1p08V_125C | 4 | 12 | 408 | 44.4 |
-| rosum_lcafa1_1 | typ_1p20V_25C | 11 | 38 | 1142 | 374.0 |
-| rosum_lcafa1_1 | slow_1p08V_125C | 14 | 44 | 1436 | 452.3 |
-| rosum_lcafa2_1 | typ_1p20V_25C | 10 | 34 | 1056 | 335.2 |
-| rosum_lcafa2_1 | slow_1p08V_125C | 10 | 34 | 1056 | 390.9 |
-| rosum_lcafa3_1 | typ_1p20V_25C | 9 | 32 | 978 | 357.0 |
-| rosum_lcafa3_1 | slow_1p08V_125C | 7 | 28 | 782 | 314.5 |
-| rosum_lcafa4_1 | typ_1p20V_25C | 15 | 46 | 1534 | 391.9 |
-| rosum_lcafa4_1 | slow_1p08V_125C | 15 | 46 | 1534 | 451.3 |
-| rosum_fa_1 | typ_1p20V_25C | 10 | 38 | 1052 | 517.7 |
-| rosum_fa_1 | slow_1p08V_125C | 10 | 38 | 1052 | 580.1 |
-| rosum_fa_2 | typ_1p20V_25C | 10 | 38 | 1052 | 580.4 |
-| rosum_fa_2 | slow_1p08V_125C | 10 | 38 | 1052 | 556.3 |
-| rosum_xnor2tg_1 | typ_1p20V_25C | 4 | 12 | 408 | 41.0 |
-| rosum_xnor2tg_1 | slow_1p08V_125C | 4 | 12 | 408 | 44.3 |
-| rosum_maj3_1 | typ_1p20V_25C | 3 | 18 | 402 | 310.6 |
-| rosum_maj3_1 | slow_1p08V_125C | 4 | 20 | 500 | 343.0 |
-| rosum_ha_1 | typ_1p20V_25C | 6 | 18 | 612 | 98.6 |
-| rosum_ha_1 | slow_1p08V_125C | 6 | 18 | 612 | 94.8 |
+| rosum_xor2tg_1 | typ_1p20V_25C | 4 | 12 | 408 | 34.0 |
+| rosum_xor2tg_1 | slow_1p08V_125C | 4 | 12 | 408 | 37.0 |
+| rosum_lcafa1_1 | typ_1p20V_25C | 16 | 48 | 1632 | 447.0 |
+| rosum_lcafa1_1 | slow_1p08V_125C | 16 | 48 | 1632 | 463.4 |
+| rosum_lcafa2_1 | typ_1p20V_25C | 12 | 38 | 1252 | 360.2 |
+| rosum_lcafa2_1 | slow_1p08V_125C | 12 | 38 | 1252 | 394.0 |
+| rosum_lcafa3_1 | typ_1p20V_25C | 10 | 34 | 1076 | 349.6 |
+| rosum_lcafa3_1 | slow_1p08V_125C | 10 | 34 | 1076 | 356.9 |
+| rosum_lcafa4_1 | typ_1p20V_25C | 16 | 48 | 1632 | 387.7 |
+| rosum_lcafa4_1 | slow_1p08V_125C | 16 | 48 | 1632 | 426.4 |
+| rosum_fa_1 | typ_1p20V_25C | 18 | 54 | 1836 | 669.1 |
+| rosum_fa_1 | slow_1p08V_125C | 18 | 54 | 1836 | 668.5 |
+| rosum_fa_2 | typ_1p20V_25C | 18 | 54 | 1836 | 793.3 |
+| rosum_fa_2 | slow_1p08V_125C | 18 | 54 | 1836 | 738.1 |
+| rosum_xnor2tg_1 | typ_1p20V_25C | 4 | 12 | 408 | 36.1 |
+| rosum_xnor2tg_1 | slow_1p08V_125C | 4 | 12 | 408 | 37.6 |
+| rosum_maj3_1 | typ_1p20V_25C | 6 | 24 | 696 | 344.8 |
+| rosum_maj3_1 | slow_1p08V_125C | 6 | 24 | 696 | 325.6 |
+| rosum_ha_1 | typ_1p20V_25C | 6 | 18 | 612 | 88.0 |
+| rosum_ha_1 | slow_1p08V_125C | 6 | 18 | 612 | 84.4 |
 
-The ten cells took 6,317 CPU seconds in that run, 17,484 transients. The same work varies between runs on this machine: the same nine cells without rosum_fa_2 took 3,517 CPU seconds in the CI run of 707b1ce and the ten took 5,855 in a local `make cells` on the same day, so a cell's figure moves by up to a third with the load of the machine. The release 3 budget of "rosum architecture" (Section 8) is 60 minutes of CI on 2 cores. Characterisation alone takes 53 minutes on 2 cores at the figure above, and 49 at the local one. The datasheet's kit cells took about 7 CPU minutes in a local run (2 min 29 s on 8 cores), and everything but characterisation took about 10 minutes on 8 cores in the run above. With the 6 minutes that the plan gives the lpaa16 study, CI on 2 cores would come to about 80 to 100 minutes, an estimate from those figures, not a run on 2 cores. The release 3 plan is over its budget, as DR-14 feared, and signoff/pending keeps that as an open row.
+The ten cells took 7,042 CPU seconds in that run, 22,776 transients, 110 timing groups a corner. The same work varies between runs on this machine: a local `python3 -m rosum.char` with 7 processes took 7,513 CPU seconds on the same day, 7 % more. The release 3 budget of "rosum architecture" (Section 8) is 60 minutes of CI on 2 cores. Characterisation alone takes 59 minutes on 2 cores at the figure above. The state benches add about 11 CPU minutes to the spec check, twice the 320 CPU seconds that their seven commands took at the typical corner in a local run on 2026-12-20. With the rest of CI and the 6 minutes that the plan gives the lpaa16 study, CI on 2 cores would come to about 90 to 110 minutes, an estimate from those figures, not a run on 2 cores. The release 3 plan is over its budget, as DR-14 feared, and signoff/pending keeps that as an open row.
 
 verilog/rosum.v holds one module for each cell, with continuous assignments from cells/library.toml and a specify block. Each `when` becomes a conditional path whose (rise, fall) delays are the typical Liberty's cell_rise and cell_fall at the datasheet point. tests/test_specify.py holds every path to its entries and fails on a swapped pair, a wrong state, a missing path or a garbled Liberty.
 
@@ -216,7 +216,7 @@ The settings that differ from the platform's are listed below.
 
 The platform never reads ADDITIONAL_LIBS, so the Liberty is given by corner. DONT_USE_CELLS keeps ABC and the resizer from adding or swapping rosum cells, while the explicit instances stay. Decap cells break rule M1.b, so the rows are filled with fill cells alone.
 
-The cells of the final block are listed below, as the flow's final report gave them in the CI run named in Section 3, whose flow took 80 s on 8 cores.
+The cells of the final block are listed below, as the flow's final report gave them in the CI run named in Section 3, whose flow took 84 s on 8 cores.
 
 | Cells | Count | Area (um2) |
 |---|---|---|
